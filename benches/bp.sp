@@ -1,0 +1,45 @@
+lubfilter bench: band-pass centre frequency and peak gain
+* ----------------------------------------------------------------------------
+* bp.sp  band-pass response, drive on VBP
+* ----------------------------------------------------------------------------
+
+* supplies and bias
+Vvdd    vdd 0 {vdd}
+Vibs    ibsup 0 {vdd}
+Ibias   ibsup ibias 5n
+Vrange  range 0 {rng*vdd}
+Vcm     vcm 0 {vdd/2}
+
+* drive through 1 kOhm sources
+Vin     vin 0 dc 0 ac 1
+Rsbp    vin vbp 1k
+Rslp    vcm vlp 1k
+Rshp    0 vhp 1k
+
+* device and load
+.include ../cells/lub_ccii.spice
+.include ../cells/lubfilter.spice
+xdut    vdd 0 ibias range vlp vbp vhp vout lubfilter
+Cload   vout 0 100f
+
+.control
+set num_threads=1
+op
+let vp = v(xdut.p)
+let vx = v(xdut.x)
+let vn = v(vout)
+let idd = -i(vvdd)
+let vrange = v(range)
+print vp vx vn idd
+write bp_op.raw vdd vrange vp vx vn idd
+let fnom = 2000 + 18000*(v(range) gt v(vdd)/2)
+let fstart = fnom/40
+set fstart = $&fstart
+let fstop = fnom*40
+set fstop = $&fstop
+ac dec 100 $fstart $fstop
+let vout = v(vout)
+let vin = v(vin)
+write bp.raw vout vin
+.endc
+.end

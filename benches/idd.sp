@@ -1,0 +1,36 @@
+lubfilter bench: idle supply current
+* ----------------------------------------------------------------------------
+* idd.sp  supply current after power-up, inputs at rest
+* ----------------------------------------------------------------------------
+
+* supplies and bias
+Vvdd    vdd 0 pwl(0 0 100u {vdd})
+Vibs    ibsup 0 pwl(0 0 100u {vdd})
+Ibias   ibsup ibias pwl(0 0 100u 5n)
+Vrange  range 0 pwl(0 0 100u {rng*vdd})
+Vcm     vcm 0 pwl(0 0 100u {vdd/2})
+
+* inputs at rest: VLP on VCM through 1 kOhm
+Rslp    vcm vlp 1k
+Rsbp    0 vbp 1k
+Rshp    0 vhp 1k
+
+* device and load
+.include ../cells/lub_ccii.spice
+.include ../cells/lubfilter.spice
+xdut    vdd 0 ibias range vlp vbp vhp vout lubfilter
+Cload   vout 0 100f
+
+.control
+set num_threads=1
+save all @m.xdut.xc.xx.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 2u 20m 0 20u uic
+let vp = v(xdut.p)
+let vx = v(xdut.x)
+let vn = v(vout)
+let idd = -i(vvdd)
+let vrange = v(range)
+let ixq = @m.xdut.xc.xx.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+write idd.raw ixq vdd vrange vp vx vn idd
+.endc
+.end

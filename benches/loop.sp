@@ -1,0 +1,61 @@
+lubfilter bench: follower loop gain, broken at XF
+* ----------------------------------------------------------------------------
+* loop.sp  two-injection probe between X and XF, filter as load
+* ----------------------------------------------------------------------------
+* The blocks are placed one by one so that the probe can sit between X (the
+* conveyor's output, which drives R2) and XF (M2's body), which lubfilter ties.
+
+* supplies and bias
+Vvdd    vdd 0 {vdd}
+Vibs    ibsup 0 {vdd}
+Ibias   ibsup ibias 5n
+Vrange  range 0 {rng*vdd}
+Vcm     vcm 0 {vdd/2}
+
+* inputs at AC ground: low-pass connection
+Rslp    vcm vlp 1k
+Rsbp    0 vbp 1k
+Rshp    0 vhp 1k
+
+* device, opened at XF
+.include ../cells/lub_ccii.spice
+xbias   vdd 0 ibias range nbias pbias nbiasq pbiasq slow lub_bias
+xccii   vdd 0 p x xf p nbias pbias nbiasq pbiasq slow lub_ccii
+xrc     p x vout vlp vbp vhp slow 0 lub_rc
+Cload   vout 0 100f
+
+* Middlebrook probe: series voltage and shunt current injection
+Vprobe  xf x dc 0 ac 1
+Iprobe  0 x dc 0 ac 0
+
+.control
+set num_threads=1
+op
+let vp = v(p)
+let vx = v(x)
+let vn = v(vout)
+let idd = -i(vvdd)
+let vrange = v(range)
+print vp vx vn idd
+write loop_op.raw vdd vrange vp vx vn idd
+let fnom = 2000 + 18000*(v(range) gt v(vdd)/2)
+let fstart = fnom/100
+set fstart = $&fstart
+let fstop = fnom*1000
+set fstop = $&fstop
+ac dec 50 $fstart $fstop
+let vx = v(x)
+let vxf = v(xf)
+let ip = i(vprobe)
+write loop_v.raw vx vxf ip
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 50 $fstart $fstop
+let vx = v(x)
+let vxf = v(xf)
+let ip = i(vprobe)
+write loop_i.raw vx vxf ip
+* the current run is also the closed-loop X impedance: 1 A into X, probe shorted
+write loop_z.raw vx
+.endc
+.end

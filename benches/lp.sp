@@ -1,0 +1,43 @@
+lubfilter bench: low-pass gain at a tenth of the pole
+* ----------------------------------------------------------------------------
+* lp.sp  low-pass response, drive on VLP
+* ----------------------------------------------------------------------------
+
+* supplies and bias
+Vvdd    vdd 0 {vdd}
+Vibs    ibsup 0 {vdd}
+Ibias   ibsup ibias 5n
+Vrange  range 0 {rng*vdd}
+Vcm     vcm 0 {vdd/2}
+
+* low-pass drive on VLP through 1 kOhm
+Vin     vin vcm dc 0 ac 1
+Rslp    vin vlp 1k
+Rsbp    0 vbp 1k
+Rshp    0 vhp 1k
+
+* device and load
+.include ../cells/lub_ccii.spice
+.include ../cells/lubfilter.spice
+xdut    vdd 0 ibias range vlp vbp vhp vout lubfilter
+Cload   vout 0 100f
+
+.control
+set num_threads=1
+op
+let vp = v(xdut.p)
+let vx = v(xdut.x)
+let vn = v(vout)
+let idd = -i(vvdd)
+let vrange = v(range)
+print vp vx vn idd
+write lp_op.raw vdd vrange vp vx vn idd
+let fnom = 2000 + 18000*(v(range) gt v(vdd)/2)
+let fstart = fnom/40
+set fstart = $&fstart
+let fstop = fnom*40
+set fstop = $&fstop
+ac dec 100 $fstart $fstop
+write lp.raw v(vout) v(vin)
+.endc
+.end

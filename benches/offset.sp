@@ -1,0 +1,34 @@
+lubfilter bench: X-to-Y offset
+* ----------------------------------------------------------------------------
+* offset.sp  V(X) - V(P) and V(VOUT) - V(VLP) after power-up
+* ----------------------------------------------------------------------------
+
+* supplies and bias
+Vvdd    vdd 0 pwl(0 0 100u {vdd})
+Vibs    ibsup 0 pwl(0 0 100u {vdd})
+Ibias   ibsup ibias pwl(0 0 100u 5n)
+Vrange  range 0 pwl(0 0 100u {rng*vdd})
+Vcm     vcm 0 pwl(0 0 100u {vdd/2})
+
+* inputs at rest: VLP on VCM through 1 kOhm
+Rslp    vcm vlp 1k
+Rsbp    0 vbp 1k
+Rshp    0 vhp 1k
+
+* device and load
+.include ../cells/lub_ccii.spice
+.include ../cells/lubfilter.spice
+xdut    vdd 0 ibias range vlp vbp vhp vout lubfilter
+Cload   vout 0 100f
+
+.control
+set num_threads=1
+tran 2u 20m 0 20u uic
+let vp = v(xdut.p)
+let vx = v(xdut.x)
+let vn = v(vout)
+let idd = -i(vvdd)
+let vrange = v(range)
+write offset.raw v(vout) v(vlp) vdd vrange vp vx vn idd
+.endc
+.end

@@ -1,0 +1,47 @@
+lubfilter bench: low-pass THD at 300 mVpp
+* ----------------------------------------------------------------------------
+* thd.sp  low-pass distortion, 300 mVpp at a tenth of the pole
+* ----------------------------------------------------------------------------
+
+* supplies and bias
+Vvdd    vdd 0 {vdd}
+Vibs    ibsup 0 {vdd}
+Ibias   ibsup ibias 5n
+Vrange  range 0 {rng*vdd}
+Vcm     vcm 0 {vdd/2}
+
+* 300 mVpp sine on VLP at a tenth of the pole, through 1 kOhm
+.param fsig = {200 + 1800*rng}
+Vin     vin vcm dc 0 sin(0 0.15 {fsig})
+Rslp    vin vlp 1k
+Rsbp    0 vbp 1k
+Rshp    0 vhp 1k
+
+* device and load
+.include ../cells/lub_ccii.spice
+.include ../cells/lubfilter.spice
+xdut    vdd 0 ibias range vlp vbp vhp vout lubfilter
+Cload   vout 0 100f
+
+.control
+set num_threads=1
+op
+let fnom = 2000 + 18000*(v(range) gt v(vdd)/2)
+let period = 10/fnom
+let tstop = 12*period
+set tstop = $&tstop
+let tstep = period/2000
+set tstep = $&tstep
+let tmax = period/200
+set tmax = $&tmax
+tran $tstep $tstop 0 $tmax
+let vp = v(xdut.p)
+let vx = v(xdut.x)
+let vn = v(vout)
+let idd = -i(vvdd)
+let vrange = v(range)
+let vplate_p = v(xdut.xr.plate_p)
+let vplate_n = v(xdut.xr.plate_n)
+write thd.raw v(vout) v(vin) vplate_p vplate_n vdd vrange vp vx vn idd
+.endc
+.end

@@ -1,0 +1,15 @@
+* ----------------------------------------------------------------------------
+* lub_zmirror.spice  Z current repetition of both X-stage halves
+* ----------------------------------------------------------------------------
+.subckt lub_zmirror VDD VSS GP GN Z SLOW
+
+* copies of MP and MN
+* same size and gates as the X stage, and Z = P sits at X's DC, so V_DS matches
+XMPZ   Z GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNZA  Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=11.2 l=0.5 ad=3.248 as=3.248 pd=22.98 ps=22.98
+XMNZB  ZB GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100.8 l=0.5 ad=29.23 as=29.23 pd=202.2 ps=202.2
+XMSZ   Z SLOW ZB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* wire load (estimate)
+CW1    Z VSS 5f
+.ends lub_zmirror

@@ -1,0 +1,95 @@
+# lubfilter
+
+lubfilter is a 0.6 V always-on second-order filter IP for a wearable sensor chip on
+SKY130. One bulk-driven class-AB second-generation current conveyor (CCII+) works with two
+res_xhigh_po resistors and two MIM capacitors, each with a switched bank. RANGE sets the
+pole to 2 kHz or 20 kHz, and the pin that is driven selects low-pass (VLP), band-pass (VBP)
+or high-pass (VHP), with D(s) = s²C²R² + sCR + 1 (Q = 1). It runs from 0.54 to 0.66 V over
+0 to 70 °C with its input centred at half the supply.
+
+This is the first cut: every block is transistors at schematic level, sized by hand.
+Nothing is drawn yet.
+
+## 1. Block diagram
+
+```
+ VLP --R1--+---------------- P (= Y = Z) -----------+
+           |                                         |Y                lub_ccii
+ VBP --C1--+   C1 bank --[SW]-- VSS                  +-->[ lub_follower ]--H-->[ lub_xstage ]--X--+--R2--+-- VOUT
+           |                                         XF <---------------------------------------- +      |
+           +<------------------ Z current ----------------[ lub_zmirror ]<-- GP, GN                     C2 -- VHP
+                                                                                           C2 bank --[SW]-- VSS
+ IBIAS, RANGE --> [ lub_bias ] --> NBIAS, PBIAS (1x | 10x), NBIASQ, PBIASQ (1x), SLOW = not RANGE
+```
+
+| block | file | content |
+|---|---|---|
+| lub_bias | cells/lub_bias.spice | IBIAS diode, range-scaled lines NBIAS/PBIAS (1x or 10x), fixed lines NBIASQ/PBIASQ, RANGE inverter |
+| lub_follower | cells/lub_follower.spice | bulk-driven pfet_01v8_lvt pair (signal on M1's body, feedback on M2's body), NMOS mirror load, gate-line replica |
+| lub_xstage | cells/lub_xstage.spice | class-AB push-pull X stage, quiescent current from the fixed lines, NMOS half switched with the range |
+| lub_zmirror | cells/lub_zmirror.spice | copies of both X-stage halves into Z |
+| lub_rc | cells/lub_rc.spice | R1, R2 (2.15 MΩ), C1, C2 and their banks, range switches, plate keepers, bottom-plate parasitics |
+| lub_ccii | cells/lub_ccii.spice | the conveyor core: follower, X stage, Z mirror |
+| lubfilter | cells/lubfilter.spice | the filter: bias, conveyor (Y = Z = P, XF = X), passives |
+
+## 2. Results
+
+The table below gives the worst figure of each row of the specification over the three
+corners (tt_27C_0v60, ss_0C_0v54, ff_70C_0v66), with its corner. Every figure comes from
+the schematic (no layout is extracted yet) in the run `signoff run signoff/lubfilter.toml`
+of 2026-12-24 (signoff 1.6c, its spec/values.csv); noise figures are .noise estimates.
+Rows marked **unmet** are on signoff/pending with their reasons.
+
+| row | limit | 2 kHz range | 20 kHz range | status |
+|---|---|---|---|---|
+| band-pass centre (Hz) | ±30 % | 1881 tt; 1360 ss; 2740 ff | 18 944 tt; 13 027 ss; 27 414 ff | **unmet** at ss and ff |
+| low-pass gain at f0/10 (dB) | −1.0 to +0.5 | −0.10 ff to +0.08 ss | −0.00 ff to +0.01 ss | met |
+| supply rejection (dB) | ≥ 30 | 35.9 ff | 32.0 ss | met |
+| THD, 300 mVpp at f0/10 (%) | ≤ 1 | 2.00 ff (0.10 tt) | 1.68 ss (0.14 tt) | **unmet** at ff (2 kHz) and ss (20 kHz) |
+| output noise, .noise estimate (µVrms) | ≤ 300 | 184 tt | 275 ff | met |
+| supply current at tt (nA) | ≤ 80 / 800 | 77.7 | 252.5 | met |
+| X-to-Y offset sigma, 30 samples at tt (mV) | ≤ 6 | 5.43 | 6.26 | **unmet** in the 20 kHz range |
+| follower phase margin (deg) | ≥ 50 | 77.5 tt (worst) | 60.5 ff | met |
+| start-up from 0 V (ms) | ≤ 10 | 0.80 ss | 0.12 ss | met |
+| model against transistors | ≤ 10 % | not built | not built | **unmet**, pending |
+| stretch: supply rejection (dB) | ≥ 40 | 35.9 ff | 32.0 ss | stretch, unmet |
+| stretch: THD at 400 mVpp, tt (%) | ≤ 1 | 0.13 | 0.20 | stretch, met |
+
+The band-pass centre cannot be held at ss and ff untrimmed: the resistor and MIM corners,
+with the poly temperature coefficient restored, spread the RC pole by 0.73 to 1.45 against
+the 0.70 to 1.30 window. docs/design-notes.md records the attempts.
+
+In the 2 kHz range the banks tie to VSS, so only the base capacitor meets VBP and VHP:
+band-pass and high-pass gain is then −20 dB (−20.9 dB at tt in the run above) while the
+pole, Q and the low-pass response are unchanged. VCM must be filtered: ripple on VCM reaches
+VOUT as a low-pass input does.
+
+## 3. Use
+
+    make sim RANGE=slow CORNER=ss_0C_0v54    # every transistor bench at one corner and range
+    make test                                # measurement tests, sign-off of signoff/*.toml, open items
+
+`make sim` takes RANGE=slow|fast and CORNER=tt_27C_0v60|ss_0C_0v54|ff_70C_0v66 and stops
+with the list of valid values on anything else. `make tables` runs tools/tables.py, which
+sweeps the four SKY130 1.8 V core devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8,
+pfet_01v8_lvt) at the three corners and writes gm/ID, gmb/ID and bulk-driven tables to
+build/tables/, with a sizing summary in build/tables/summary.txt. `make layout`, `make pex`,
+`make model` and `make sweeps` are not built yet and exit non-zero saying so.
+
+The targets install the Python packages they use (numpy, pytest) from requirements.txt.
+The project also needs, on the machine, ngspice 45, the sky130A kit under PDK_ROOT and the
+sign-off command `signoff`. `signoff` judges every figure against the specification; its
+last line is the verdict, and only SIGNOFF PASS is signed off. This first cut ends
+SIGNOFF OPEN: every item that fails is on signoff/pending.
+
+## 4. Files
+
+| folder | content |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block, the reason for each size beside the device |
+| benches/ | plain ngspice decks, one per figure: bp, lp, psr, noise, thd, thd400, idd, offset, loop, startup, late; rc_check for the passive block alone |
+| tools/ | measure.py (figures and guards from ngspice raw files), rawfile.py, tables.py |
+| tests/ | pytest tests of measure.py; tests/cases/ holds their inputs and the generator that writes them |
+| signoff/ | lubfilter.limits.toml (locked), lubfilter.toml, pending |
+| docs/ | design notes, the review table |
+| doc/ | design review record |

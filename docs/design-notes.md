@@ -1,0 +1,103 @@
+# lubfilter design notes
+
+Each note is a design failure met while building the first cut, with its cause and its
+fix. Figures name the run or bench that showed them. Scratch runs were made with ngspice
+45 on the kit's combined models at tt 27 C, ss 0 C and ff 70 C, in both ranges.
+
+## 1. Follower loop with 17 degrees of margin
+
+The first follower had a 135 um² input pair (W = 90, L = 1.5) and R = 4.3 MOhm. Its loop,
+broken at XF with Y held, crossed unity at 31 kHz (2 kHz range) with 17 degrees of margin.
+The cause is the bulk-driven pair itself: M2's body is XF, so the body's depletion
+capacitance to the channel, about 0.5 pF, hangs on X, and with R2 = 4.3 MOhm it puts a pole
+near 60 kHz. The plan's budget of 60 fF at X did not count the body.
+
+Fix: the pair went to 60 um² each (W = 40, L = 1.5), R1 and R2 to 2.15 MOhm with the
+capacitors doubled (the X pole moves by 4 against the loop's unity gain), the follower
+loads to W/L 80 at L = 0.5 for a mirror pole well above the loop's unity gain, and the
+X-stage PMOS half to small gates so that its mirror node is fast. The loop bench now gives
+60.5 to 80.4 degrees over the corners (the run of the README's results section).
+
+## 2. Systematic X-to-Y offset of up to 14 mV
+
+With the follower on the range-scaled lines and the X stage on the fixed lines, the pair's
+drains sat at different voltages: D2 (the load diode) moves by n UT ln 10 = 80 mV between
+ranges while H, set by the X-stage NMOS at a fixed current, does not. The lvt pair's drain
+sensitivity (DIBL and channel-length modulation, referred to the body by gm/gmb = 3.6)
+turned 60 mV of drain mismatch into 8 mV of offset: +7.9 mV at tt in the 2 kHz range,
+−9.3 mV at ss in the 20 kHz range, +13.7 mV at ff. The start-up row measures X to within
+5 mV of P, so it could never settle. Longer pair and load lengths moved the offset by at
+most 1.5 mV.
+
+Fix: the X-stage NMOS (and its Z copy and replica) is split into a fixed part and a part
+that SLOW switches in for the 2 kHz range, so that its density at I_Q equals the load
+diode's density in both ranges. H then sits at D2's level at every corner and range. This
+adds SLOW to the ports of lub_xstage, lub_zmirror and lub_ccii. Offsets at the operating
+point are now −2.0 to +2.0 mV.
+
+## 3. PMOS lvt diodes in triode at ff
+
+At ff 70 C a pfet_01v8_lvt of W/L 16 passes 2.5 nA at |VGS| = 0.02 V. A diode-connected
+device there has |VDS| = |VGS|, far below 4 UT, and its mirrors copied 2 to 3 times their
+ratio: the X-stage quiescent current was 37 nA at ff against 12 nA at tt.
+
+Fix: the diodes whose range does not demand a large W/L (the fixed PBIASQ line, the X
+stage's PMOS diode and output pair) were narrowed to W/L 1 to 5, so that they run at
+|VGS| above 0.1 V at ff. The quiescent current now spans 13 to 27 nA over the corners. The
+range-scaled PBIAS diode cannot do the same: it must carry 25 nA at ss 0 C within 0.42 V
+and 2.5 nA at ff 70 C above 0.1 V, and the lvt PMOS spread of 0.32 V between those corners
+leaves no W/L that does both. The follower tail therefore runs 2.2 times its ratio at ff
+in the 2 kHz range; the gate-line replica and the matched drains keep the follower working.
+
+## 4. X stage too weak at ss
+
+With I_A = 5 nA the X stage idled at 7 nA at ss and could not source the 7.4 nA that the
+doubled capacitors draw at 300 mVpp: THD was 1.67 % at ss in the 2 kHz range. Fix: I_A
+doubled to 10 nA; THD there is 0.29 %.
+
+## 5. Loop gain negative at low frequency
+
+The loop bench breaks the follower loop at XF, as the plan asks, but the Z output closes a
+second loop through P inside it. With XF held, that loop's DC gain is about 25 (the X and Z
+halves see different drain voltages, and the difference current flows through R1), so the
+return ratio at XF starts near −25 and the open loop has a right-half-plane pole. The first
+margin calculation, 180 plus the phase, read 440 degrees. Fix: tools/measure.py counts the
+margin as the phase travelled past 180 degrees when the return ratio starts negative (a
+stable loop must then circle −1 once counter-clockwise) and prints t0_sign; a test with an
+analytic inner loop covers it.
+
+## 6. Resistor noise missing
+
+ngspice makes res_xhigh_po a behavioural element with no thermal noise: R1 gave
+1.3e-15 A/√Hz against 6.2e-14. Fix: lub_rc carries, for each resistor, a linear copy of
+its body value that is shorted by a 0 V source and whose noise current a current source puts
+across the resistor. It carries no current in op, ac or tran; its noise is within 0.04 % of
+4kT/R (benches/rc_check.sp at tt, ss and ff).
+
+## 7. Range switch on-resistance
+
+A short-channel nfet_01v8_lvt switch had 174 kOhm at ss 0 C because this kit raises the
+threshold at short L. Fix: L = 1 (25 kOhm per 4 um of width at ss 0 C); the banks use
+W = 8.
+
+## 8. Band-pass centre at ss and ff, attempt 1
+
+The passives alone move the pole by 0.73 (ss 0 C, resistor and MIM high, poly tc restored
+by rtc) to 1.45 (ff 70 C, low) against the row's 0.70 to 1.30. The best centring balances
+the two misses at 0.927 of the nominal pole. Attempt 1 centred R (l = 66.46 um per strip)
+and the 2 kHz bank (20 units of 29.35 um) at 1881 Hz and 18.94 kHz at tt: ss gives 1360 Hz
+and 13.03 kHz, ff 2740 Hz and 27.41 kHz, so both corners miss by about 3 to 5 points, as
+the analysis predicts. Two more attempts are to be recorded before the row can be marked
+out of reach.
+
+## Open
+
+- THD at ff in the 2 kHz range is 2.0 %: the common source sits 0.17 V above VCM, so at the
+  lowest input the input body is forward biased by 0.32 V and its junction current flows
+  through R1.
+- THD at ss in the 20 kHz range is 1.7 %: the common source follows the input by 0.2 V/V,
+  and at the signal peaks M1 is left near triode.
+- The offset sigma is 6.26 mV in the 20 kHz range (limit 6).
+- The loop bench's zx figure is the impedance of node X inside the filter, 3.1 MOhm at
+  20 kHz, because the Z output copies an injected current back into P. The conveyor's own
+  R_X is not separated yet.
