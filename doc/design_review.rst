@@ -115,7 +115,7 @@ fix and the test or run that covers it. Present results are in the project's rev
 Two changes were made while building the first cut and have not been through an
 independent review yet:
 
-- R1 and R2 are 2.15 MOhm and the capacitors twice the plan's, so that the follower loop
+- R1 and R2 are about 2.1 MOhm and the capacitors twice the plan's, so that the follower loop
   keeps its margin with the bulk-driven pair's body capacitance at X (design note 1).
 - SLOW is a port of lub_ccii, lub_xstage and lub_zmirror: the X stage's NMOS half switches
   its width with the range so that the pair's drains match in both ranges (design note 2).

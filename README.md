@@ -28,7 +28,7 @@ Nothing is drawn yet.
 | lub_follower | cells/lub_follower.spice | bulk-driven pfet_01v8_lvt pair (signal on M1's body, feedback on M2's body), NMOS mirror load, gate-line replica |
 | lub_xstage | cells/lub_xstage.spice | class-AB push-pull X stage, quiescent current from the fixed lines, NMOS half switched with the range |
 | lub_zmirror | cells/lub_zmirror.spice | copies of both X-stage halves into Z |
-| lub_rc | cells/lub_rc.spice | R1, R2 (2.15 MΩ), C1, C2 and their banks, range switches, plate keepers, bottom-plate parasitics |
+| lub_rc | cells/lub_rc.spice | R1, R2 (2.12 MΩ), C1, C2 and their banks, range switches, plate keepers, bottom-plate parasitics |
 | lub_ccii | cells/lub_ccii.spice | the conveyor core: follower, X stage, Z mirror |
 | lubfilter | cells/lubfilter.spice | the filter: bias, conveyor (Y = Z = P, XF = X), passives |
 
@@ -42,25 +42,25 @@ Rows marked **unmet** are on signoff/pending with their reasons.
 
 | row | limit | 2 kHz range | 20 kHz range | status |
 |---|---|---|---|---|
-| band-pass centre (Hz) | ±30 % | 1881 tt; 1360 ss; 2740 ff | 18 944 tt; 13 027 ss; 27 414 ff | **unmet** at ss and ff |
-| low-pass gain at f0/10 (dB) | −1.0 to +0.5 | −0.10 ff to +0.08 ss | −0.00 ff to +0.01 ss | met |
-| supply rejection (dB) | ≥ 30 | 35.9 ff | 32.0 ss | met |
-| THD, 300 mVpp at f0/10 (%) | ≤ 1 | 2.00 ff (0.10 tt) | 1.68 ss (0.14 tt) | **unmet** at ff (2 kHz) and ss (20 kHz) |
-| output noise, .noise estimate (µVrms) | ≤ 300 | 184 tt | 275 ff | met |
-| supply current at tt (nA) | ≤ 80 / 800 | 77.7 | 252.5 | met |
-| X-to-Y offset sigma, 30 samples at tt (mV) | ≤ 6 | 5.43 | 6.26 | **unmet** in the 20 kHz range |
-| follower phase margin (deg) | ≥ 50 | 77.5 tt (worst) | 60.5 ff | met |
-| start-up from 0 V (ms) | ≤ 10 | 0.80 ss | 0.12 ss | met |
+| band-pass centre (Hz) | ±30 % | 1863 tt; 1362 ss; 2662 ff | 18 702 tt; 13 375 ss; 26 713 ff | **unmet** at ss and ff |
+| low-pass gain at f0/10 (dB) | −1.0 to +0.5 | −0.05 ff to +0.10 ss | +0.00 ff to +0.03 tt | met |
+| supply rejection (dB) | ≥ 30 | 35.3 ss | 35.1 ss | met |
+| THD, 300 mVpp at f0/10 (%) | ≤ 1 | 0.32 ss | 0.80 ss | met |
+| output noise, .noise estimate (µVrms) | ≤ 300 | 189 tt | 289 ff | met |
+| supply current at tt (nA) | ≤ 80 / 800 | 77.6 | 250.3 | met |
+| X-to-Y offset sigma, 30 samples at tt (mV) | ≤ 6 | 4.64 | 5.20 | met |
+| follower phase margin (deg) | ≥ 50 | 72.4 tt | 53.4 ff | met |
+| start-up from 0 V (ms) | ≤ 10 | 0.88 ss | 0.14 ss | met |
 | model against transistors | ≤ 10 % | not built | not built | **unmet**, pending |
-| stretch: supply rejection (dB) | ≥ 40 | 35.9 ff | 32.0 ss | stretch, unmet |
-| stretch: THD at 400 mVpp, tt (%) | ≤ 1 | 0.13 | 0.20 | stretch, met |
+| stretch: supply rejection (dB) | ≥ 40 | 35.3 ss | 35.1 ss | stretch, unmet |
+| stretch: THD at 400 mVpp, tt (%) | ≤ 1 | 0.21 | 0.20 | stretch, met |
 
 The band-pass centre cannot be held at ss and ff untrimmed: the resistor and MIM corners,
 with the poly temperature coefficient restored, spread the RC pole by 0.73 to 1.45 against
 the 0.70 to 1.30 window. docs/design-notes.md records the attempts.
 
 In the 2 kHz range the banks tie to VSS, so only the base capacitor meets VBP and VHP:
-band-pass and high-pass gain is then −20 dB (−20.9 dB at tt in the run above) while the
+band-pass and high-pass gain is then −20 dB (−20.3 dB at tt in the run above) while the
 pole, Q and the low-pass response are unchanged. VCM must be filtered: ripple on VCM reaches
 VOUT as a low-pass input does.
 

@@ -12,11 +12,11 @@ The cause is the bulk-driven pair itself: M2's body is XF, so the body's depleti
 capacitance to the channel, about 0.5 pF, hangs on X, and with R2 = 4.3 MOhm it puts a pole
 near 60 kHz. The plan's budget of 60 fF at X did not count the body.
 
-Fix: the pair went to 60 um² each (W = 40, L = 1.5), R1 and R2 to 2.15 MOhm with the
-capacitors doubled (the X pole moves by 4 against the loop's unity gain), the follower
-loads to W/L 80 at L = 0.5 for a mirror pole well above the loop's unity gain, and the
-X-stage PMOS half to small gates so that its mirror node is fast. The loop bench now gives
-60.5 to 80.4 degrees over the corners (the run of the README's results section).
+Fix: the pair went to 60 um² each, R1 and R2 to about 2.1 MOhm with the capacitors
+doubled (the X pole moves by 4 against the loop's unity gain), the follower loads to short
+L (0.5 um) for a mirror pole well above the loop's unity gain, and the X-stage PMOS half to
+small gates so that its mirror node is fast. The loop bench now gives 53.4 to 81.9 degrees
+over the corners (the run of the README's results section).
 
 ## 2. Systematic X-to-Y offset of up to 14 mV
 
@@ -33,7 +33,7 @@ Fix: the X-stage NMOS (and its Z copy and replica) is split into a fixed part an
 that SLOW switches in for the 2 kHz range, so that its density at I_Q equals the load
 diode's density in both ranges. H then sits at D2's level at every corner and range. This
 adds SLOW to the ports of lub_xstage, lub_zmirror and lub_ccii. Offsets at the operating
-point are now −2.0 to +2.0 mV.
+point are now −2.4 to +2.4 mV.
 
 ## 3. PMOS lvt diodes in triode at ff
 
@@ -80,24 +80,44 @@ A short-channel nfet_01v8_lvt switch had 174 kOhm at ss 0 C because this kit rai
 threshold at short L. Fix: L = 1 (25 kOhm per 4 um of width at ss 0 C); the banks use
 W = 8.
 
-## 8. Band-pass centre at ss and ff, attempt 1
+## 8. THD of 2 % at ff from the bank keepers
+
+In the 2 kHz range the keepers (pfet_01v8_lvt, W/L 11, gate on SLOW = VDD) are off, but at
+ff 70 C an lvt PMOS passes about 1 nA per W/L at zero gate voltage, so with V(P) swinging
+0.3 Vpp their leakage changed exponentially with the signal and flowed through R1 and R2.
+THD at ff in the 2 kHz range was 2.0 %, and 0.12 % with the keepers removed (fourier of
+VOUT in a copy of the thd deck). Fix: keepers of W/L 0.42; THD there is 0.20 %. Their
+resistance in the 20 kHz range no longer matters, since the bank carries the plate with P.
+
+## 9. THD of 1.7 % at ss in the 20 kHz range
+
+At ss 0 C, 0.54 V, 100 nA, the load diodes sat at 0.33 V and the common source only
+0.09 V above them; the common source follows the input common mode by about 0.2 V/V, so at
+the low signal peak M1 reached triode (fourier: X 1.76 %, P 0.50 %). Fix: loads of W/L 160
+(with the X-stage NMOS doubled to keep the drains matched, and its length cut to 0.35 um to
+keep the loop margin at ff), and the pair at W/L 18, which raises the common source by
+15 mV at ss. THD there is 0.80 %.
+
+## 10. Band-pass centre at ss and ff, attempts 1 and 2
 
 The passives alone move the pole by 0.73 (ss 0 C, resistor and MIM high, poly tc restored
 by rtc) to 1.45 (ff 70 C, low) against the row's 0.70 to 1.30. The best centring balances
-the two misses at 0.927 of the nominal pole. Attempt 1 centred R (l = 66.46 um per strip)
-and the 2 kHz bank (20 units of 29.35 um) at 1881 Hz and 18.94 kHz at tt: ss gives 1360 Hz
-and 13.03 kHz, ff 2740 Hz and 27.41 kHz, so both corners miss by about 3 to 5 points, as
-the analysis predicts. Two more attempts are to be recorded before the row can be marked
-out of reach.
+the two misses at 0.93 of the nominal pole.
+
+Attempt 1 centred R (l = 66.46 um per strip) and the 2 kHz bank (20 units of 29.35 um) at
+1881 Hz and 18.94 kHz at tt with the first conveyor: ss gave 1360 Hz and 13.03 kHz, ff
+2740 Hz and 27.41 kHz.
+
+Attempt 2 re-centred after the conveyor's sizes settled (l = 67.59 um, bank units of
+29.03 um): tt 1863 Hz and 18.70 kHz, ss 1362 Hz and 13.38 kHz (2.7 % and 4.5 % short), ff
+2662 Hz and 26.71 kHz (2.4 % and 2.7 % over). The ff/ss ratio, 1.96 and 2.00, stays above
+the window's 1.86, so centring alone cannot close the row. A third attempt, a resistor whose
+temperature coefficient cancels the poly's, is being assessed.
 
 ## Open
 
-- THD at ff in the 2 kHz range is 2.0 %: the common source sits 0.17 V above VCM, so at the
-  lowest input the input body is forward biased by 0.32 V and its junction current flows
-  through R1.
-- THD at ss in the 20 kHz range is 1.7 %: the common source follows the input by 0.2 V/V,
-  and at the signal peaks M1 is left near triode.
-- The offset sigma is 6.26 mV in the 20 kHz range (limit 6).
-- The loop bench's zx figure is the impedance of node X inside the filter, 3.1 MOhm at
-  20 kHz, because the Z output copies an injected current back into P. The conveyor's own
+- The loop bench's zx figure is the impedance of node X inside the filter, 3.6 MOhm at
+  f_nom, because the Z output copies an injected current back into P. The conveyor's own
   R_X is not separated yet.
+- The supply current in the 2 kHz range is 77.6 nA against 80 nA at tt.
+- The stretch rows for 40 dB supply rejection are missed at ss (35 dB).

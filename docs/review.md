@@ -7,20 +7,20 @@ section), unless a bench is named.
 
 | finding | shown by | present result |
 |---|---|---|
-| R1 pfet_01v8 cannot be biased | every PMOS is pfet_01v8_lvt; `make tables` sweeps pfet_01v8_lvt; idd and startup rows at ss_0C_0v54 | met: all PMOS are lvt; start-up 0.80 ms (2 kHz) and 0.12 ms (20 kHz) at ss |
-| R2 X stage on the range-scaled bias | X-stage current printed by the idd bench (ixq_na) in both ranges; noise_20k | met: ixq 17.3 nA (2 kHz) and 18.0 nA (20 kHz) at tt; noise_20k 275 µV worst (ff) |
-| R3 one R cannot centre both ranges | bp_fc_2k, bp_fc_20k at every corner; banks sized with their plates' parasitics | tt 1881 Hz and 18.94 kHz (ratio 10.07); ss and ff miss by 3 to 5 points, listed as pending (passive spread) |
-| R4 R_X against phase margin | pm_2k, pm_20k; zx_kohm printed by the loop bench | margin met (60.5 degrees worst); zx is the X node inside the filter (3.1 MOhm at 20 kHz), not yet the conveyor's own R_X |
-| R5 offset budget omitted the loads | offset_sigma_2k, offset_sigma_20k (30 fixed-seed samples) | 5.43 mV met; 6.26 mV in the 20 kHz range, unmet and pending |
-| R6 bank switches leak, plates below VSS | lp_gain_20k and thd_20k at ff_70C_0v66; plate_min_v printed by the thd bench; benches/rc_check.sp | lp gain −0.00 dB and THD 0.08 % at ff (20 kHz); lowest plate 0.18 V at ff; switch R_on 11.6 kOhm at ss, leak 61 pA from P at ff (benches/rc_check.sp) |
+| R1 pfet_01v8 cannot be biased | every PMOS is pfet_01v8_lvt; `make tables` sweeps pfet_01v8_lvt; idd and startup rows at ss_0C_0v54 | met: all PMOS are lvt; start-up 0.88 ms (2 kHz) and 0.14 ms (20 kHz) at ss |
+| R2 X stage on the range-scaled bias | X-stage current printed by the idd bench (ixq_na) in both ranges; noise_20k | met: ixq 17.3 nA (2 kHz) and 17.7 nA (20 kHz) at tt; noise_20k 289 µV worst (ff) |
+| R3 one R cannot centre both ranges | bp_fc_2k, bp_fc_20k at every corner; banks sized with their plates' parasitics | tt 1863 Hz and 18.70 kHz (ratio 10.04); ss and ff miss by 2 to 5 %, listed as pending (passive spread) |
+| R4 R_X against phase margin | pm_2k, pm_20k; zx_kohm printed by the loop bench | margin met (53.4 degrees worst, ff, 20 kHz range); zx is the X node inside the filter (3.6 MOhm at f_nom), not yet the conveyor's own R_X |
+| R5 offset budget omitted the loads | offset_sigma_2k, offset_sigma_20k (30 fixed-seed samples) | met: 4.64 mV and 5.20 mV |
+| R6 bank switches leak, plates below VSS | lp_gain_20k and thd_20k at ff_70C_0v66; plate_min_v printed by the thd bench; benches/rc_check.sp | lp gain +0.00 dB and THD 0.09 % at ff (20 kHz); lowest plate 0.12 V (ss) and 0.18 V (ff); switch R_on 11.6 kOhm at ss (benches/rc_check.sp); the off keepers' leakage at ff, which gave 2 % THD, is fixed (design note 8) |
 | R7 a dead or false operating point passes | measure.py guards; tests/test_measure.py cases op_dead, op_rail_high, op_rail_low, bp_edge_low, bp_edge_high, thd_fundamental_low and the idd windows | 50 tests pass |
 | R8 ripple through VCM | recorded band-pass rejection with VCM from a divider | not built yet; the datasheet requirement is stated in the README |
 | R9 no pin to break the loop | XF is a port of lub_ccii; the loop bench breaks X from XF with a two-injection probe | met on the schematic; the extracted core comes with the layout |
 | R10 pin name clash | bias nets named NBIAS, PBIAS, NBIASQ, PBIASQ; lp and idd at tt | met |
-| R11 RANGE changes more than the pole | band-pass peak gain printed by bp in both ranges; RANGE-step bench | −20.9 dB (2 kHz) and −1.2 dB (20 kHz) at tt; the RANGE-step bench is not built yet |
+| R11 RANGE changes more than the pole | band-pass peak gain printed by bp in both ranges; RANGE-step bench | −20.3 dB (2 kHz) and −0.13 dB (20 kHz) at tt; the RANGE-step bench is not built yet |
 | R12 Z-mirror mismatch through R1 | vout_vos_mv printed by the offset bench | printed per sample; its sigma is not yet a row |
-| R13 PSR measured at f_nom/2 | psr_2k, psr_20k | 35.9 dB and 32.0 dB worst, met |
+| R13 PSR measured at f_nom/2 | psr_2k, psr_20k | 35.3 dB and 35.1 dB worst (ss), met; the 40 dB stretch rows are missed at ss |
 | R14 start-up against V(P), supplies ramping | startup bench (VDD, VCM and IBIAS ramp together) | met at every corner |
-| R15 output resistance and current table | idd_2k, idd_20k | 77.7 nA and 252.5 nA at tt, met |
-| second reading 1: latch with VCM late | late bench, rows late_vcm_2k and late_vcm_20k (VCM 5 ms late, ±15 mV planted at XF) | no latch: VOUT within 17.9 mV of VLP at every corner |
+| R15 output resistance and current table | idd_2k, idd_20k | 77.6 nA and 250.3 nA at tt, met |
+| second reading 1: latch with VCM late | late bench, rows late_vcm_2k and late_vcm_20k (VCM 5 ms late, ±15 mV planted at XF) | no latch: VOUT within 18.0 mV of VLP at every corner |
 | second reading 2: binding rows on the extracted core | a kind-analog configuration for lub_ccii | not built yet (no layout); on signoff/pending as lub_ccii-analog |
