@@ -4,6 +4,7 @@ lubfilter bench: follower loop gain, broken at XF
 * ----------------------------------------------------------------------------
 * The blocks are placed one by one so that the probe can sit between X (the
 * conveyor's output, which drives R2) and XF (M2's body), which lubfilter ties.
+* The probe's two runs give the loop gain; a third run reads the X-port impedance.
 
 * supplies and bias
 Vvdd    vdd 0 {vdd}
@@ -27,6 +28,12 @@ Cload   vout 0 100f
 * Middlebrook probe: series voltage and shunt current injection
 Vprobe  xf x dc 0 ac 1
 Iprobe  0 x dc 0 ac 0
+
+* X-port fixture: a second conveyor on its own supply, Y and Z held at VCM, so that a
+* current into its X reads the conveyor's own R_X + sL_X, without the filter's Z path
+Vvddrx  vddrx 0 {vdd}
+xrx     vddrx 0 vcm xrx xrx vcm nbias pbias nbiasq pbiasq slow lub_ccii
+Irx     0 xrx dc 0 ac 0
 
 .control
 set num_threads=1
@@ -55,7 +62,11 @@ let vx = v(x)
 let vxf = v(xf)
 let ip = i(vprobe)
 write loop_i.raw vx vxf ip
-* the current run is also the closed-loop X impedance: 1 A into X, probe shorted
+* X-port impedance of the fixture: 1 A into its X
+alter iprobe ac = 0
+alter irx ac = 1
+ac dec 50 $fstart $fstop
+let vx = v(xrx)
 write loop_z.raw vx
 .endc
 .end

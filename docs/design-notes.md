@@ -116,8 +116,10 @@ temperature coefficient cancels the poly's, is being assessed.
 
 ## Open
 
-- The loop bench's zx figure is the impedance of node X inside the filter, 3.6 MOhm at
-  f_nom, because the Z output copies an injected current back into P. The conveyor's own
-  R_X is not separated yet.
+- The conveyor's X-port impedance at f_nom is 0.2 R (421 kOhm at tt in the 2 kHz range,
+  661 kOhm at ss in the 20 kHz range), four times the plan's 3.6 %, because the loop gain
+  at f_nom is only 4 to 8. It adds to R2 and is folded into the centring. The loop bench
+  reads it on a second conveyor with Y and Z held, since a current injected at X inside the
+  filter is copied back into P by the Z output.
 - The supply current in the 2 kHz range is 77.6 nA against 80 nA at tt.
 - The stretch rows for 40 dB supply rejection are missed at ss (35 dB).

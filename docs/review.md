@@ -10,7 +10,7 @@ section), unless a bench is named.
 | R1 pfet_01v8 cannot be biased | every PMOS is pfet_01v8_lvt; `make tables` sweeps pfet_01v8_lvt; idd and startup rows at ss_0C_0v54 | met: all PMOS are lvt; start-up 0.88 ms (2 kHz) and 0.14 ms (20 kHz) at ss |
 | R2 X stage on the range-scaled bias | X-stage current printed by the idd bench (ixq_na) in both ranges; noise_20k | met: ixq 17.3 nA (2 kHz) and 17.7 nA (20 kHz) at tt; noise_20k 289 µV worst (ff) |
 | R3 one R cannot centre both ranges | bp_fc_2k, bp_fc_20k at every corner; banks sized with their plates' parasitics | tt 1863 Hz and 18.70 kHz (ratio 10.04); ss and ff miss by 2 to 5 %, listed as pending (passive spread) |
-| R4 R_X against phase margin | pm_2k, pm_20k; zx_kohm printed by the loop bench | margin met (53.4 degrees worst, ff, 20 kHz range); zx is the X node inside the filter (3.6 MOhm at f_nom), not yet the conveyor's own R_X |
+| R4 R_X against phase margin | pm_2k, pm_20k; zx_kohm printed by the loop bench | margin met (53.4 degrees worst, ff, 20 kHz range); R_X at f_nom from the loop bench's X-port fixture: 421 kOhm (2 kHz) and 451 kOhm (20 kHz) at tt, 0.2 R, up to 661 kOhm at ss; folded into the centring, not yet into a model |
 | R5 offset budget omitted the loads | offset_sigma_2k, offset_sigma_20k (30 fixed-seed samples) | met: 4.64 mV and 5.20 mV |
 | R6 bank switches leak, plates below VSS | lp_gain_20k and thd_20k at ff_70C_0v66; plate_min_v printed by the thd bench; benches/rc_check.sp | lp gain +0.00 dB and THD 0.09 % at ff (20 kHz); lowest plate 0.12 V (ss) and 0.18 V (ff); switch R_on 11.6 kOhm at ss (benches/rc_check.sp); the off keepers' leakage at ff, which gave 2 % THD, is fixed (design note 8) |
 | R7 a dead or false operating point passes | measure.py guards; tests/test_measure.py cases op_dead, op_rail_high, op_rail_low, bp_edge_low, bp_edge_high, thd_fundamental_low and the idd windows | 50 tests pass |
