@@ -23,7 +23,8 @@ Cload   vout 0 100f
 
 .control
 set num_threads=1
-save all @m.xdut.xc.xx.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+* only the nodes the figures and guards use
+save v(vdd) v(range) v(vout) v(xdut.p) v(xdut.x) i(vvdd) @m.xdut.xc.xx.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 2u 20m 0 20u uic
 let vp = v(xdut.p)
 let vx = v(xdut.x)

@@ -30,6 +30,8 @@ Vofs    xf x dc {ofs}
 
 .control
 set num_threads=1
+* only the nodes the figures and guards use
+save v(vdd) v(range) v(vout) v(vlp) v(p) v(x) i(vvdd)
 tran 5u 25m 0 20u uic
 let vp = v(p)
 let vx = v(x)

@@ -37,6 +37,8 @@ Irx     0 xrx dc 0 ac 0
 
 .control
 set num_threads=1
+* only the nodes the figures and guards use
+save v(vdd) v(range) v(vout) v(p) v(x) v(xf) v(xrx) i(vvdd) i(vprobe)
 op
 let vp = v(p)
 let vx = v(x)

@@ -24,6 +24,8 @@ Cload   vout 0 100f
 
 .control
 set num_threads=1
+* only the nodes the figures and guards use
+save v(vdd) v(range) v(vout) v(xdut.p) v(xdut.x) i(vvdd) v(vin)
 op
 let vp = v(xdut.p)
 let vx = v(xdut.x)

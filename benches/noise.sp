@@ -24,6 +24,7 @@ Cload   vout 0 100f
 
 .control
 set num_threads=1
+* .noise keeps its own vectors; a save list here stops the analysis
 op
 let vp = v(xdut.p)
 let vx = v(xdut.x)

@@ -25,6 +25,8 @@ Cload   vout 0 100f
 
 .control
 set num_threads=1
+* only the nodes the figures and guards use
+save v(vdd) v(range) v(vout) v(xdut.p) v(xdut.x) i(vvdd) v(vin) v(xdut.xr.plate_p) v(xdut.xr.plate_n)
 op
 let fnom = 2000 + 18000*(v(range) gt v(vdd)/2)
 let period = 10/fnom

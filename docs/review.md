@@ -18,7 +18,7 @@ section), unless a bench is named.
 | R9 no pin to break the loop | XF is a port of lub_ccii; the loop bench breaks X from XF with a two-injection probe | met on the schematic; the extracted core comes with the layout |
 | R10 pin name clash | bias nets named NBIAS, PBIAS, NBIASQ, PBIASQ; lp and idd at tt | met |
 | R11 RANGE changes more than the pole | band-pass peak gain printed by bp in both ranges; RANGE-step bench | −20.3 dB (2 kHz) and −0.13 dB (20 kHz) at tt; the RANGE-step bench is not built yet |
-| R12 Z-mirror mismatch through R1 | vout_vos_mv printed by the offset bench | printed per sample; its sigma is not yet a row |
+| R12 Z-mirror mismatch through R1 | vout_vos_mv printed by the offset bench | sigma 6.2 mV (2 kHz) and 7.7 mV (20 kHz) over 30 samples at tt (`signoff sim signoff/lubfilter.toml offset`), over the plan's 5 mV budget; not a row of the specification |
 | R13 PSR measured at f_nom/2 | psr_2k, psr_20k | 35.3 dB and 35.1 dB worst (ss), met; the 40 dB stretch rows are missed at ss |
 | R14 start-up against V(P), supplies ramping | startup bench (VDD, VCM and IBIAS ramp together) | met at every corner |
 | R15 output resistance and current table | idd_2k, idd_20k | 77.6 nA and 250.3 nA at tt, met |
