@@ -5,7 +5,7 @@
 PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES  := bp lp psr noise thd thd400 idd offset loop startup late
+BENCHES  := bp lp psr noise thd thd400 idd offset loop startup late psrdiv rangestep
 CORNERS  := tt_27C_0v60 ss_0C_0v54 ff_70C_0v66
 RANGES   := slow fast
 RANGE    ?= slow

@@ -248,6 +248,23 @@ def test_startup_later_condition_wins():
                 0.001)
 
 
+def test_psrdiv_reads_its_own_files():
+    assert near(figures("psrdiv", "psrdiv_known")["psr_db"], 60.0, 0.01)
+    refused("psrdiv", "psr_order_a", "psrdiv_op.raw", "missing")
+
+
+def test_rangestep_known_settling():
+    result = figures("rangestep", "rangestep_known")
+    assert near(result["kick_up_mv"], 30.0, 0.1)
+    assert near(result["kick_down_mv"], 200.0, 0.1)
+    assert near(result["settle_up_ms"], 0.5 * math.log(15), 0.005)
+    assert near(result["settle_down_ms"], 0.2 * math.log(100), 0.005)
+
+
+def test_rangestep_needs_both_edges():
+    refused("rangestep", "rangestep_one_edge", "rangestep.raw", "step up once")
+
+
 def test_startup_must_settle():
     refused("startup", "startup_unsettled", "startup.raw", "not settled")
 

@@ -51,9 +51,12 @@ EDGE_TOLERANCE = 1e-6
 # the probe source of run V sets vxf - vx = 1, of run I vxf - vx = 0
 PROBE_TOLERANCE_V = 1e-6
 
+# range step: settled once V(VOUT) - V(VLP) stays within this band of its final value
+RANGE_STEP_BAND_V = 2e-3
+
 COMMON = ("vdd", "vrange", "vp", "vx", "vn", "idd")
 BENCHES = ("bp", "lp", "psr", "noise", "thd", "thd400", "idd", "offset", "loop",
-           "startup", "late")
+           "startup", "late", "psrdiv", "rangestep")
 
 
 class Refusal(Exception):
@@ -236,14 +239,14 @@ def bench_lp(run):
     return [("gain_db", lowpass_gain(run, "lp.raw", rng))], rng
 
 
-def bench_psr(run):
-    rng = op_file(run, "psr")
-    name = "psr.raw"
+def bench_psr(run, bench="psr"):
+    rng = op_file(run, bench)
+    name = bench + ".raw"
     plot = run.plot(name, "ac", ("vout", "vsup"))
     rejection = decibels(run, name, plot.vector("vsup"), plot.vector("vout"), "vsup/vout")
     psr = at_frequency(run, name, plot.scale, rejection, PSR_POINT * F_NOM_HZ[rng],
                        "f_nom/2")
-    return [("psr_db", psr), ("lp_gain_db", lowpass_gain(run, "psr_lp.raw", rng))], rng
+    return [("psr_db", psr), ("lp_gain_db", lowpass_gain(run, bench + "_lp.raw", rng))], rng
 
 
 def bench_noise(run):
@@ -337,6 +340,34 @@ def bench_late(run):
     # VCM arrives late with an offset planted at XF: VOUT must come back to VLP
     _, vout, rng = rest_offsets(run, "late.raw")
     return [("vout_vlp_mv", vout)], rng
+
+
+def bench_rangestep(run):
+    """Kick and settling of V(VOUT) - V(VLP) after RANGE steps up, then down."""
+    name = "rangestep.raw"
+    plot = run.plot(name, "tran", ("vout", "vlp") + COMMON)
+    rng, _ = op_tran(run, name, plot)
+    time = plot.scale
+    high = plot.vector("vrange") > plot.vector("vdd") / 2
+    edges = np.nonzero(high[1:] != high[:-1])[0] + 1
+    if len(edges) != 2 or not high[edges[0]] or high[edges[1]]:
+        raise Refusal(run.path(name), "RANGE does not step up once and then down once")
+    error = plot.vector("vout") - plot.vector("vlp")
+    figures = []
+    bounds = (edges[0], edges[1], len(time))
+    for label, start, stop in (("up", bounds[0], bounds[1]), ("down", bounds[1], bounds[2])):
+        segment = time[start:stop]
+        final_from = segment[0] + 0.8 * (segment[-1] - segment[0])
+        final = window_mean(segment, error[start:stop], final_from)
+        excess = np.abs(error[start:stop] - final)
+        late = last_excess(segment, excess - RANGE_STEP_BAND_V)
+        if late is not None and late >= final_from:
+            raise Refusal(run.path(name), "not settled after the %s step within its "
+                          "segment" % label)
+        settle = 0.0 if late is None else late - segment[0]
+        figures += [("kick_%s_mv" % label, np.max(excess) * 1e3),
+                    ("settle_%s_ms" % label, settle * 1e3)]
+    return figures, rng
 
 
 def last_excess(time, excess):
@@ -445,6 +476,8 @@ def measure(bench, folder):
     try:
         if bench in ("thd", "thd400"):
             figures, _ = bench_thd(run, bench)
+        elif bench in ("psr", "psrdiv"):
+            figures, _ = bench_psr(run, bench)
         else:
             figures, _ = globals()["bench_" + bench](run)
     except Refusal as refusal:

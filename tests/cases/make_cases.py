@@ -222,6 +222,18 @@ def make_noise():
         write_lowpass(os.path.join(path, "noise_lp.raw"), 0)
 
 
+def make_psrdiv():
+    """Supply-to-output gain 1e-3 x f/10 kHz under the psrdiv bench's file names:
+    psr_db = 60 dB exactly at 10 kHz (rng = 1)."""
+    frequency = sweep(100, 1e6, 20)
+    vsup = np.ones_like(frequency, dtype=complex)
+    vout = 1e-3 * frequency / 1e4 * np.exp(1j * 0.3)
+    path = folder("psrdiv_known")
+    write_op(os.path.join(path, "psrdiv_op.raw"), rng=1, idd=200e-9)
+    write_ac(os.path.join(path, "psrdiv.raw"), frequency, [("vout", vout), ("vsup", vsup)])
+    write_lowpass(os.path.join(path, "psrdiv_lp.raw"), 1)
+
+
 def make_startup(name, idd_tau, gap_tau, blip=False):
     """VDD ramps 0 to 0.6 V in 1 ms; idd and vx - vp settle exponentially."""
     path = folder(name)
@@ -236,6 +248,30 @@ def make_startup(name, idd_tau, gap_tau, blip=False):
     columns = [("time", time), ("vdd", vdd), ("vrange", 0 * time), ("vp", vp),
                ("vx", vx), ("vn", vp), ("idd", idd)]
     write_raw(os.path.join(path, "startup.raw"), [("Transient Analysis", columns, False)])
+
+
+def make_rangestep(name, steps=2):
+    """RANGE up at 20 ms, down at 40 ms; V(VOUT) - V(VLP) kicks by 30 mV then 200 mV above
+    an offset of 1 mV and decays with 0.5 ms and 0.2 ms: settling to 2 mV takes
+    0.5 ln(15) ms and 0.2 ln(100) ms."""
+    path = folder(name)
+    coarse = np.arange(0, 60e-3, 2e-4)
+    fine = np.concatenate([edge + np.arange(0, 4e-3, 4e-6) for edge in (20e-3, 40e-3)])
+    time = np.unique(np.concatenate((coarse, fine, [20e-3 - 1e-6, 40e-3 - 1e-6, 60e-3])))
+    vdd = 0.6 + 0 * time
+    up, down = 20e-3, 40e-3
+    high = (time >= up) & (time < down) if steps == 2 else time >= up
+    vrange = np.where(high, vdd, 0.0)
+    error = 1e-3 + 0 * time
+    after_up = (time >= up) & (time < down)
+    error[after_up] += 0.030 * np.exp(-(time[after_up] - up) / 0.5e-3)
+    after_down = time >= down
+    error[after_down] += 0.200 * np.exp(-(time[after_down] - down) / 0.2e-3)
+    vlp = 0.3 + 0 * time
+    columns = [("time", time), ("vout", vlp + error), ("vlp", vlp), ("vdd", vdd),
+               ("vrange", vrange), ("vp", vlp), ("vx", vlp + 1e-3), ("vn", vlp + error),
+               ("idd", 65e-9 + 0 * time)]
+    write_raw(os.path.join(path, "rangestep.raw"), [("Transient Analysis", columns, False)])
 
 
 def make_loop(name, loop, frequency, rng=0, swap=False):
@@ -358,6 +394,7 @@ def main():
     make_thd("thd_no_vin", per_period=40, vin_tone=False)
     make_thd("thd_short", per_period=40, periods=7.9)
     make_psr()
+    make_psrdiv()
     make_noise()
     make_startup("startup_idd_last", idd_tau=1e-3, gap_tau=0.5e-3)
     make_startup("startup_gap_last", idd_tau=0.5e-3, gap_tau=1.5e-3)
@@ -368,6 +405,8 @@ def main():
     make_loop("loop_low", single / 200, frequency)
     make_loop("loop_positive", -single, frequency)
     make_loop("loop_inner", inner_loop(frequency), frequency)
+    make_rangestep("rangestep_known")
+    make_rangestep("rangestep_one_edge", steps=1)
     make_loop("loop_files_swapped", single, frequency, swap=True)
     make_guards()
     make_defects()

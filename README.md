@@ -62,7 +62,10 @@ the 0.70 to 1.30 window. docs/design-notes.md records the attempts.
 In the 2 kHz range the banks tie to VSS, so only the base capacitor meets VBP and VHP:
 band-pass and high-pass gain is then −20 dB (−20.3 dB at tt in the run above) while the
 pole, Q and the low-pass response are unchanged. VCM must be filtered: ripple on VCM reaches
-VOUT as a low-pass input does.
+VOUT as a low-pass input does, and with VCM taken from an unfiltered VDD/2 divider the
+band-pass supply rejection is only 3.5 to 5.0 dB (bench psrdiv). A step of RANGE from the
+20 kHz to the 2 kHz range kicks the output by up to 0.3 V, which settles to 2 mV within
+1.2 ms (bench rangestep).
 
 ## 3. Use
 
@@ -87,7 +90,7 @@ SIGNOFF OPEN: every item that fails is on signoff/pending.
 | folder | content |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, the reason for each size beside the device |
-| benches/ | plain ngspice decks, one per figure: bp, lp, psr, noise, thd, thd400, idd, offset, loop, startup, late; rc_check for the passive block alone |
+| benches/ | plain ngspice decks, one per figure: bp, lp, psr, noise, thd, thd400, idd, offset, loop, startup, late; psrdiv and rangestep (recorded, no rows); rc_check for the passive block alone |
 | tools/ | measure.py (figures and guards from ngspice raw files), rawfile.py, tables.py |
 | tests/ | pytest tests of measure.py; tests/cases/ holds their inputs and the generator that writes them |
 | signoff/ | lubfilter.limits.toml (locked), lubfilter.toml, pending |

@@ -14,10 +14,10 @@ section), unless a bench is named.
 | R5 offset budget omitted the loads | offset_sigma_2k, offset_sigma_20k (30 fixed-seed samples) | met: 4.64 mV and 5.20 mV |
 | R6 bank switches leak, plates below VSS | lp_gain_20k and thd_20k at ff_70C_0v66; plate_min_v printed by the thd bench; benches/rc_check.sp | lp gain +0.00 dB and THD 0.09 % at ff (20 kHz); lowest plate 0.12 V (ss) and 0.18 V (ff); switch R_on 11.6 kOhm at ss (benches/rc_check.sp); the off keepers' leakage at ff, which gave 2 % THD, is fixed (design note 8) |
 | R7 a dead or false operating point passes | measure.py guards; tests/test_measure.py cases op_dead, op_rail_high, op_rail_low, bp_edge_low, bp_edge_high, thd_fundamental_low and the idd windows | 50 tests pass |
-| R8 ripple through VCM | recorded band-pass rejection with VCM from a divider | not built yet; the datasheet requirement is stated in the README |
+| R8 ripple through VCM | recorded bench psrdiv: band-pass connection, VCM from a 1 MOhm VDD/2 divider (`signoff sim signoff/lubfilter.toml psrdiv --at rng=0,1`) | 3.5 to 5.0 dB over the corners, as the finding predicts; the README requires a filtered VCM |
 | R9 no pin to break the loop | XF is a port of lub_ccii; the loop bench breaks X from XF with a two-injection probe | met on the schematic; the extracted core comes with the layout |
 | R10 pin name clash | bias nets named NBIAS, PBIAS, NBIASQ, PBIASQ; lp and idd at tt | met |
-| R11 RANGE changes more than the pole | band-pass peak gain printed by bp in both ranges; RANGE-step bench | −20.3 dB (2 kHz) and −0.13 dB (20 kHz) at tt; the RANGE-step bench is not built yet |
+| R11 RANGE changes more than the pole | band-pass peak gain printed by bp in both ranges; RANGE-step bench | −20.3 dB (2 kHz) and −0.13 dB (20 kHz) at tt; recorded bench rangestep (`signoff sim signoff/lubfilter.toml rangestep`): V(VOUT) − V(VLP) kicks 14 to 27 mV on the step to the 20 kHz range and 23 to 300 mV on the step back, and settles to 2 mV within 0.07 ms and 1.15 ms |
 | R12 Z-mirror mismatch through R1 | vout_vos_mv printed by the offset bench | sigma 6.2 mV (2 kHz) and 7.7 mV (20 kHz) over 30 samples at tt (`signoff sim signoff/lubfilter.toml offset`), over the plan's 5 mV budget; not a row of the specification |
 | R13 PSR measured at f_nom/2 | psr_2k, psr_20k | 35.3 dB and 35.1 dB worst (ss), met; the 40 dB stretch rows are missed at ss |
 | R14 start-up against V(P), supplies ramping | startup bench (VDD, VCM and IBIAS ramp together) | met at every corner |
