@@ -5,7 +5,9 @@
 PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES  := bp lp psr noise thd thd400 idd offset loop startup late psrdiv rangestep
+BENCHES  := bp lp psr noise thd thd400 idd offset loop startup late psrdiv
+# steps RANGE itself
+STEPPED  := rangestep
 CORNERS  := tt_27C_0v60 ss_0C_0v54 ff_70C_0v66
 RANGES   := slow fast
 RANGE    ?= slow
@@ -36,6 +38,9 @@ sim: $(STAMP)
 	@rng=$$( [ "$(RANGE)" = fast ] && echo 1 || echo 0 ); status=0; \
 	for bench in $(BENCHES); do \
 		signoff sim signoff/lubfilter.toml $$bench --corner $(CORNER) --at rng=$$rng || status=1; \
+	done; \
+	for bench in $(STEPPED); do \
+		signoff sim signoff/lubfilter.toml $$bench --corner $(CORNER) || status=1; \
 	done; exit $$status
 
 # ---- measurement tests, then sign-off of every configuration, then what is open
