@@ -14,7 +14,7 @@ RANGE    ?= slow
 CORNER   ?= tt_27C_0v60
 STAMP    := build/.python-deps
 
-.PHONY: all tables sim test pending layout pex model sweeps clean
+.PHONY: all tables sim test pending plots layout pex model sweeps clean
 
 all: test
 
@@ -51,6 +51,12 @@ test: $(STAMP)
 		signoff run $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# ---- datasheet curves, from the raw files of the last sign-off run
+plots: $(STAMP)
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	@test -d build/signoff/lubfilter/spec || signoff run signoff/lubfilter.toml
+	$(PYTHON) tools/plots.py
 
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
