@@ -91,8 +91,8 @@ SIGNOFF OPEN: every item that fails is on signoff/pending.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, the reason for each size beside the device |
 | benches/ | plain ngspice decks, one per figure: bp, lp, psr, noise, thd, thd400, idd, offset, loop, startup, late; psrdiv and rangestep (recorded, no rows); rc_check for the passive block alone |
-| tools/ | measure.py (figures and guards from ngspice raw files), rawfile.py, tables.py |
+| tools/ | measure.py (figures and guards from ngspice raw files), rawfile.py, tables.py, plots.py |
 | tests/ | pytest tests of measure.py; tests/cases/ holds their inputs and the generator that writes them |
 | signoff/ | lubfilter.limits.toml (locked), lubfilter.toml, pending |
-| docs/ | design notes, the review table |
+| docs/ | the datasheet and its plots (drawn by tools/plots.py, `make plots`), design notes, the review table |
 | doc/ | design review record |
