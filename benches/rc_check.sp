@@ -45,7 +45,7 @@ let r1 = 0.01/(-i(vlp))
 let r2 = 0.01/(-i(vx))
 set r1_ohm = "$&r1"
 echo "R1 $&r1 ohm  R2 $&r2 ohm"
-echo "R1 taps 1, 3, 5, 7, 9: $&v(xrc.r1_1) $&v(xrc.r1_3) $&v(xrc.r1_5) $&v(xrc.r1_7) $&v(xrc.r1_9) V"
+echo "R1 taps 1, 5, 10, 15, 20: $&v(xrc.r1_1) $&v(xrc.r1_5) $&v(xrc.r1_10) $&v(xrc.r1_15) $&v(xrc.r1_20) V"
 alter @vlp[dc] = vmid
 alter @vx[dc] = vmid
 
@@ -75,11 +75,14 @@ set c20_p = "$&c20_p"
 set c20_n = "$&c20_n"
 echo "20k C at 19 kHz: P $&c20_p F  N $&c20_n F  (G: P $&g20_p S  N $&g20_n S)"
 
-* R1 noise: heads and body twin against 4kT/R1, at 1 kHz
+* R1 noise: xhigh_po heads and body twin, high_po heads and bodies, against 4kT/R1, at 1 kHz
 noise v(sense) vp lin 1 1k 1k 1
 let r1_square = onoise_r.xrc.rr1_noise^2
-foreach strip 1 2 3 4 5 6 7 8 9 10
+foreach strip 1 2 3 4 5
   let r1_square = r1_square + onoise_r.xrc.xr1_{$strip}.rend1^2 + onoise_r.xrc.xr1_{$strip}.rend2^2
+end
+foreach strip 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
+  let r1_square = r1_square + onoise_r.xrc.xr1_{$strip}.rbody^2 + onoise_r.xrc.xr1_{$strip}.rhead^2
 end
 let in_r1 = sqrt(r1_square)
 let in_theory = sqrt(4*1.380649e-23*(273.15+$temp)/$r1_ohm)

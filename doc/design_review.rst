@@ -112,10 +112,13 @@ fix and the test or run that covers it. Present results are in the project's rev
 2. Changes since the review
 ===========================
 
-Two changes were made while building the first cut and have not been through an
+Three changes were made while building the first cut and have not been through an
 independent review yet:
 
 - R1 and R2 are about 2.1 MOhm and the capacitors twice the plan's, so that the follower loop
   keeps its margin with the bulk-driven pair's body capacitance at X (design note 1).
 - SLOW is a port of lub_ccii, lub_xstage and lub_zmirror: the X stage's NMOS half switches
   its width with the range so that the pair's drains match in both ranges (design note 2).
+- R1 and R2 are each a series composite of res_xhigh_po and res_high_po (17 : 83) whose
+  temperature coefficients cancel, which brings the band-pass centre inside its window at
+  ss and ff (design note 10). High_po's voltage coefficient is not modelled by the kit.

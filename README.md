@@ -28,7 +28,7 @@ Nothing is drawn yet.
 | lub_follower | cells/lub_follower.spice | bulk-driven pfet_01v8_lvt pair (signal on M1's body, feedback on M2's body), NMOS mirror load, gate-line replica |
 | lub_xstage | cells/lub_xstage.spice | class-AB push-pull X stage, quiescent current from the fixed lines, NMOS half switched with the range |
 | lub_zmirror | cells/lub_zmirror.spice | copies of both X-stage halves into Z |
-| lub_rc | cells/lub_rc.spice | R1, R2 (2.12 MΩ), C1, C2 and their banks, range switches, plate keepers, bottom-plate parasitics |
+| lub_rc | cells/lub_rc.spice | R1, R2 (2.03 MΩ, res_xhigh_po and res_high_po in series), C1, C2 and their banks, range switches, plate keepers, bottom-plate parasitics |
 | lub_ccii | cells/lub_ccii.spice | the conveyor core: follower, X stage, Z mirror |
 | lubfilter | cells/lubfilter.spice | the filter: bias, conveyor (Y = Z = P, XF = X), passives |
 
@@ -42,28 +42,28 @@ Rows marked **unmet** are on signoff/pending with their reasons.
 
 | row | limit | 2 kHz range | 20 kHz range | status |
 |---|---|---|---|---|
-| band-pass centre (Hz) | ±30 % | 1863 tt; 1362 ss; 2662 ff | 18 702 tt; 13 375 ss; 26 713 ff | **unmet** at ss and ff |
-| low-pass gain at f0/10 (dB) | −1.0 to +0.5 | −0.05 ff to +0.10 ss | +0.00 ff to +0.03 tt | met |
-| supply rejection (dB) | ≥ 30 | 35.3 ss | 35.1 ss | met |
-| THD, 300 mVpp at f0/10 (%) | ≤ 1 | 0.32 ss | 0.80 ss | met |
-| output noise, .noise estimate (µVrms) | ≤ 300 | 189 tt | 289 ff | met |
+| band-pass centre (Hz) | ±30 % | 1887 tt; 1494 ss; 2423 ff | 19 009 tt; 14 657 ss; 24 582 ff | met |
+| low-pass gain at f0/10 (dB) | −1.0 to +0.5 | −0.04 ff to +0.08 ss | +0.01 to +0.03 | met |
+| supply rejection (dB) | ≥ 30 | 35.5 ss | 35.2 ss | met |
+| THD, 300 mVpp at f0/10 (%) | ≤ 1 | 0.33 ss | 0.83 ss | met |
+| output noise, .noise estimate (µVrms) | ≤ 300 | 191 tt | 282 ff | met |
 | supply current at tt (nA) | ≤ 80 / 800 | 77.6 | 250.3 | met |
 | X-to-Y offset sigma, 30 samples at tt (mV) | ≤ 6 | 4.64 | 5.20 | met |
-| follower phase margin (deg) | ≥ 50 | 72.4 tt | 53.4 ff | met |
-| start-up from 0 V (ms) | ≤ 10 | 0.88 ss | 0.14 ss | met |
+| follower phase margin (deg) | ≥ 50 | 71.2 tt | 55.0 ff | met |
+| start-up from 0 V (ms) | ≤ 10 | 0.98 ss | 0.14 ss | met |
 | model against transistors | ≤ 10 % | not built | not built | **unmet**, pending |
-| stretch: supply rejection (dB) | ≥ 40 | 35.3 ss | 35.1 ss | stretch, unmet |
-| stretch: THD at 400 mVpp, tt (%) | ≤ 1 | 0.21 | 0.20 | stretch, met |
+| stretch: supply rejection (dB) | ≥ 40 | 35.5 ss | 35.2 ss | stretch, unmet |
+| stretch: THD at 400 mVpp, tt (%) | ≤ 1 | 0.22 | 0.21 | stretch, met |
 
-The band-pass centre cannot be held at ss and ff untrimmed: the resistor and MIM corners,
-with the poly temperature coefficient restored, spread the RC pole by 0.73 to 1.45 against
-the 0.70 to 1.30 window. docs/design-notes.md records the attempts.
+The resistors are a series composite of res_xhigh_po and res_high_po whose temperature
+coefficients cancel, so that the RC pole stays inside ±30 % at the extreme corners
+without trimming (docs/design-notes.md, note 10).
 
 In the 2 kHz range the banks tie to VSS, so only the base capacitor meets VBP and VHP:
-band-pass and high-pass gain is then −20 dB (−20.3 dB at tt in the run above) while the
+band-pass and high-pass gain is then −20 dB (−20.5 dB at tt in the run above) while the
 pole, Q and the low-pass response are unchanged. VCM must be filtered: ripple on VCM reaches
 VOUT as a low-pass input does, and with VCM taken from an unfiltered VDD/2 divider the
-band-pass supply rejection is only 3.5 to 5.0 dB (bench psrdiv). A step of RANGE from the
+band-pass supply rejection is only 3.3 to 4.9 dB (bench psrdiv). A step of RANGE from the
 20 kHz to the 2 kHz range kicks the output by up to 0.3 V, which settles to 2 mV within
 1.2 ms (bench rangestep).
 

@@ -3,8 +3,9 @@
 ## 1. Description
 
 lubfilter is a second-order filter for always-on sensor front ends on SKY130, running
-from 0.54 to 0.66 V over 0 to 70 °C. A bulk-driven class-AB CCII+ drives two res_xhigh_po
-resistors and two MIM capacitors, each with a bank that RANGE switches to VSS. The pole is
+from 0.54 to 0.66 V over 0 to 70 °C. A bulk-driven class-AB CCII+ drives two resistors
+(res_xhigh_po and res_high_po in series, with opposite temperature coefficients) and two
+MIM capacitors, each with a bank that RANGE switches to VSS. The pole is
 2 kHz (RANGE low) or 20 kHz (RANGE high), with Q = 1; the pin that is driven selects
 low-pass, band-pass or high-pass. The IP draws under 80 nA in the 2 kHz range.
 
@@ -43,20 +44,20 @@ gain is 20 dB lower there; the pole, Q and the low-pass response are the same.
 ## 4. Performance
 
 The table gives the worst figure of each specified row over the three corners, and the
-corner where it occurs. Rows marked unmet are listed, with their reasons, on
-signoff/pending.
+corner where it occurs. Every row is met on the schematic; the comparison with the behavioural model is not built
+yet and is listed on signoff/pending.
 
 | parameter | condition | limit | 2 kHz range | 20 kHz range |
 |---|---|---|---|---|
-| band-pass centre | untrimmed | ±30 % | 1863 Hz tt, 1362 Hz ss, 2662 Hz ff (unmet) | 18.70 kHz tt, 13.38 kHz ss, 26.71 kHz ff (unmet) |
-| low-pass gain | at f0/10 | −1.0 to +0.5 dB | +0.10 dB (ss) | +0.03 dB (tt) |
-| supply rejection | at f0/2, low-pass output | ≥ 30 dB | 35.3 dB (ss) | 35.1 dB (ss) |
-| THD | 300 mVpp at f0/10 | ≤ 1 % | 0.32 % (ss) | 0.80 % (ss) |
-| output noise (.noise estimate) | 10 Hz to 10 f0 | ≤ 300 µVrms | 189 µVrms (tt) | 289 µVrms (ff) |
+| band-pass centre | untrimmed | ±30 % | 1887 Hz tt, 1494 Hz ss, 2423 Hz ff | 19.01 kHz tt, 14.66 kHz ss, 24.58 kHz ff |
+| low-pass gain | at f0/10 | −1.0 to +0.5 dB | +0.08 dB (ss) | +0.03 dB (tt) |
+| supply rejection | at f0/2, low-pass output | ≥ 30 dB | 35.5 dB (ss) | 35.2 dB (ss) |
+| THD | 300 mVpp at f0/10 | ≤ 1 % | 0.33 % (ss) | 0.83 % (ss) |
+| output noise (.noise estimate) | 10 Hz to 10 f0 | ≤ 300 µVrms | 191 µVrms (tt) | 282 µVrms (ff) |
 | supply current | tt | ≤ 80 nA / 800 nA | 77.6 nA | 250.3 nA |
 | X-to-Y offset, sigma | 30 samples at tt | ≤ 6 mV | 4.64 mV | 5.20 mV |
-| follower phase margin | filter as load | ≥ 50° | 72.4° (tt) | 53.4° (ff) |
-| start-up | from 0 V supply | ≤ 10 ms | 0.88 ms (ss) | 0.14 ms (ss) |
+| follower phase margin | filter as load | ≥ 50° | 71.2° (tt) | 55.0° (ff) |
+| start-up | from 0 V supply | ≤ 10 ms | 0.98 ms (ss) | 0.14 ms (ss) |
 
 The follower's loop gain, broken at XF with the filter as its load, is shown below. The
 Z output closes a second, positive loop through P, so the loop gain starts near −20 and
@@ -70,10 +71,10 @@ These figures are recorded at the three corners and are not rows of the specific
 
 | condition | figure |
 |---|---|
-| band-pass supply rejection, VCM from an unfiltered 1 MΩ VDD/2 divider (psrdiv) | 3.5 to 5.0 dB |
-| RANGE step to the 20 kHz range, V(VOUT) − V(VLP) kick and settling to 2 mV (rangestep) | 14 to 27 mV, within 0.07 ms |
-| RANGE step to the 2 kHz range, kick and settling to 2 mV (rangestep) | 23 to 300 mV, within 1.15 ms |
+| band-pass supply rejection, VCM from an unfiltered 1 MΩ VDD/2 divider (psrdiv) | 3.3 to 4.9 dB |
+| RANGE step to the 20 kHz range, V(VOUT) − V(VLP) kick and settling to 2 mV (rangestep) | 15 to 25 mV, within 0.07 ms |
+| RANGE step to the 2 kHz range, kick and settling to 2 mV (rangestep) | 24 to 300 mV, within 1.16 ms |
 | X-port impedance of the conveyor at f0 (loop bench fixture) | 300 to 661 kΩ |
-| V(VOUT) − V(VLP) sigma, 30 samples at tt (offset bench) | 6.2 mV (2 kHz), 7.7 mV (20 kHz) |
+| V(VOUT) − V(VLP) sigma, 30 samples at tt (offset bench) | 6.1 mV (2 kHz), 7.5 mV (20 kHz) |
 
 The plots are drawn by tools/plots.py (`make plots`) from the raw files of the run above.

@@ -98,11 +98,11 @@ the low signal peak M1 reached triode (fourier: X 1.76 %, P 0.50 %). Fix: loads 
 keep the loop margin at ff), and the pair at W/L 18, which raises the common source by
 15 mV at ss. THD there is 0.80 %.
 
-## 10. Band-pass centre at ss and ff, attempts 1 and 2
+## 10. Band-pass centre out of the window at ss and ff
 
-The passives alone move the pole by 0.73 (ss 0 C, resistor and MIM high, poly tc restored
-by rtc) to 1.45 (ff 70 C, low) against the row's 0.70 to 1.30. The best centring balances
-the two misses at 0.93 of the nominal pole.
+With R of res_xhigh_po alone the passives move the pole by 0.73 (ss 0 C, resistor and MIM
+high, poly tc restored by rtc) to 1.45 (ff 70 C, low) against the row's 0.70 to 1.30, a
+spread of 1.96 against the window's 1.86.
 
 Attempt 1 centred R (l = 66.46 um per strip) and the 2 kHz bank (20 units of 29.35 um) at
 1881 Hz and 18.94 kHz at tt with the first conveyor: ss gave 1360 Hz and 13.03 kHz, ff
@@ -110,9 +110,29 @@ Attempt 1 centred R (l = 66.46 um per strip) and the 2 kHz bank (20 units of 29.
 
 Attempt 2 re-centred after the conveyor's sizes settled (l = 67.59 um, bank units of
 29.03 um): tt 1863 Hz and 18.70 kHz, ss 1362 Hz and 13.38 kHz (2.7 % and 4.5 % short), ff
-2662 Hz and 26.71 kHz (2.4 % and 2.7 % over). The ff/ss ratio, 1.96 and 2.00, stays above
-the window's 1.86, so centring alone cannot close the row. A third attempt, a resistor whose
-temperature coefficient cancels the poly's, is being assessed.
+2662 Hz and 26.71 kHz (2.4 % and 2.7 % over). Centring alone cannot close the row.
+
+Attempt 3 removed the cause: the poly's −2.47e-3/K drift stacks on the process corners.
+Each resistor is now 17 % res_xhigh_po and 83 % res_high_po, whose +0.51e-3/K cancels it
+to first order (ngspice applies high_po's own temperature coefficient; rtc still scales
+the xhigh_po lengths). The kit's other positive-coefficient resistors were ruled out by
+simulation: diffusion resistors carry 6 to 10 fF/kOhm of junction, and res_iso_pw adds a
+quarter of the node capacitance, has no noise in ngspice and spoils the supply rejection
+through its deep n-well. The composite costs about 11,000 um² of resistor area and 0.28 pF
+of poly capacitance along each resistor. Re-centred (high_po strips 177.47 um, xhigh_po
+22.01 um, bank units 29.46 um), the band-pass centre is 1494 to 2423 Hz and 14.66 to
+24.58 kHz over the corners, with 4.7 % margin at worst (the README's run). High_po's
+voltage coefficient and the spread of its temperature coefficient are not in the kit's
+model, so neither can be checked in simulation.
+
+## 11. Noise 16 % too high from a misplaced noise twin
+
+After the composite resistor went in, noise in the 20 kHz range at ff rose from 289 to
+327 µVrms. The xhigh_po noise twin (note 6) had been re-sized to the xhigh_po share of R,
+but its current was still injected across the whole resistor, so its noise voltage was
+R/R_xhigh, six times too large in power. Fix: the twin now sits across the xhigh_po strips
+alone; benches/rc_check.sp gives R1's noise within 0.04 % of 4kT/R1, and the noise row
+reads 282 µVrms at worst.
 
 ## Open
 
@@ -121,5 +141,6 @@ temperature coefficient cancels the poly's, is being assessed.
   at f_nom is only 4 to 8. It adds to R2 and is folded into the centring. The loop bench
   reads it on a second conveyor with Y and Z held, since a current injected at X inside the
   filter is copied back into P by the Z output.
-- The supply current in the 2 kHz range is 77.6 nA against 80 nA at tt.
+- The supply current in the 2 kHz range is 77.6 nA against 80 nA at tt, and the noise in
+  the 20 kHz range at ff is 282 µVrms against 300: both margins are thin.
 - The stretch rows for 40 dB supply rejection are missed at ss (35 dB).
