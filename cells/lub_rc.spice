@@ -13,7 +13,8 @@
 * ---- R1, VLP to P
 * Composite for a flat temperature coefficient: res_xhigh_po (-2.47e-3/K) in series
 * with res_high_po (+0.51e-3/K) at 17 : 83 of the value, so the poly's drift no longer
-* widens the pole's spread over the corners (0.80 to 1.27 against 0.72 to 1.45).
+* widens the pole's spread over the corners (0.77 to 1.29 of tt in the filter,
+* against 0.72 to 1.43 with xhigh_po alone).
 * 5 strips of xhigh_po 0.69 x 22.01 um (0.34 MOhm, lengths times {rtc}: ngspice drops
 * its tc) and 20 strips of high_po 0.69 x 177.47 um (1.68 MOhm; ngspice applies its tc)
 XR1_1  VLP   r1_1  VSS sky130_fd_pr__res_xhigh_po w=0.69 l={22.01*rtc}
@@ -44,9 +45,9 @@ XR1_25 r1_24 P     VSS sky130_fd_pr__res_high_po w=0.69 l=177.47
 * R1 body noise
 * The kit's xhigh_po body is behavioural (voltage coefficients), so ngspice gives
 * it no noise; only the heads are noisy (high_po is noisy as it stands). A linear
-* twin of the xhigh_po body value, shorted by a 0 V source, injects its 4kT/R current
-* across R1's xhigh_po strips. It carries no current in op, ac or tran. Needs the combined library's
-* sheet parameters.
+* twin of the xhigh_po body value, shorted by a 0 V source, injects its 4kT/R
+* current across R1's xhigh_po strips. It carries no current in op, ac or tran.
+* Needs the combined library's sheet parameters.
 VR1_NOISE r1_noise VSS 0
 RR1_NOISE r1_noise VSS {5*sw_sky130_fd_pr__res_xhigh_po_rs*(22.01*rtc-0.0592)/(0.634+2*sw_polycd)}
 FR1_NOISE VLP r1_5 VR1_NOISE 1

@@ -53,7 +53,7 @@ in the 2 kHz range; the gate-line replica and the matched drains keep the follow
 
 With I_A = 5 nA the X stage idled at 7 nA at ss and could not source the 7.4 nA that the
 doubled capacitors draw at 300 mVpp: THD was 1.67 % at ss in the 2 kHz range. Fix: I_A
-doubled to 10 nA; THD there is 0.29 %.
+doubled to 10 nA; THD there fell to 0.29 % in the next run (0.33 % in the README's run).
 
 ## 5. Loop gain negative at low frequency
 
