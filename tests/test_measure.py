@@ -239,6 +239,11 @@ def test_offset_settled_mean():
     assert near(result["vout_vos_mv"], -1.5, 0.001)
 
 
+def test_late_reads_its_own_file():
+    assert near(figures("late", "late_known")["vout_vlp_mv"], -1.5, 0.001)
+    refused("late", "ng_offset", "late.raw", "missing")
+
+
 def test_startup_later_condition_wins():
     # VDD reaches 90% at 0.9 ms; idd within 10% at 1 ms ln 10, vx - vp within 5 mV
     # at tau ln 10: the later of the two ends the start-up, in both orders

@@ -274,6 +274,16 @@ def make_rangestep(name, steps=2):
     write_raw(os.path.join(path, "rangestep.raw"), [("Transient Analysis", columns, False)])
 
 
+def make_late():
+    """The ngspice offset record under the late bench's file name: V(VOUT) - V(VLP)
+    settles at -1.5 mV."""
+    source = os.path.join(HERE, "ng_offset", "offset.raw")
+    with open(source, "rb") as handle:
+        blob = handle.read()
+    with open(os.path.join(folder("late_known"), "late.raw"), "wb") as handle:
+        handle.write(blob)
+
+
 def make_loop(name, loop, frequency, rng=0, swap=False):
     """Probe runs for a loop gain LOOP with equal driver and load impedances: the
     driver's open-circuit gain is A = 2 T, Tv = A + 1, Ti = A + 1."""
@@ -407,6 +417,7 @@ def main():
     make_loop("loop_inner", inner_loop(frequency), frequency)
     make_rangestep("rangestep_known")
     make_rangestep("rangestep_one_edge", steps=1)
+    make_late()
     make_loop("loop_files_swapped", single, frequency, swap=True)
     make_guards()
     make_defects()

@@ -13,7 +13,7 @@ section), unless a bench is named.
 | R4 R_X against phase margin | pm_2k, pm_20k; zx_kohm printed by the loop bench | margin met (55.0 degrees worst, ff, 20 kHz range); R_X at f_nom from the loop bench's X-port fixture: 421 kOhm (2 kHz) and 451 kOhm (20 kHz) at tt, 0.2 R, up to 661 kOhm at ss; folded into the centring, not yet into a model |
 | R5 offset budget omitted the loads | offset_sigma_2k, offset_sigma_20k (30 fixed-seed samples) | met: 4.64 mV and 5.20 mV |
 | R6 bank switches leak, plates below VSS | lp_gain_20k and thd_20k at ff_70C_0v66; plate_min_v printed by the thd bench; benches/rc_check.sp | lp gain +0.01 dB and THD 0.10 % at ff (20 kHz); lowest plate 0.12 V (ss) and 0.18 V (ff); switch R_on 11.6 kOhm at ss (benches/rc_check.sp); the off keepers' leakage at ff, which gave 2 % THD, is fixed (design note 8) |
-| R7 a dead or false operating point passes | measure.py guards; tests/test_measure.py cases op_dead, op_rail_high, op_rail_low, op_vxvp_negative, bp_edge_low, bp_edge_high, thd_gain_low, lp_off and op_idd_* | the 53 tests pass |
+| R7 a dead or false operating point passes | measure.py guards; tests/test_measure.py cases op_dead, op_rail_high, op_rail_low, op_vxvp_negative, bp_edge_low, bp_edge_high, thd_gain_low, lp_off and op_idd_* | the 54 tests pass |
 | R8 ripple through VCM | recorded bench psrdiv: band-pass connection, VCM from a 1 MOhm VDD/2 divider (`signoff sim signoff/lubfilter.toml psrdiv --at rng=0,1`) | 3.3 to 4.9 dB over the corners, as the finding predicts; the README requires a filtered VCM |
 | R9 no pin to break the loop | XF is a port of lub_ccii; the loop bench breaks X from XF with a two-injection probe | met on the schematic; the extracted core comes with the layout |
 | R10 pin name clash | bias nets named NBIAS, PBIAS, NBIASQ, PBIASQ; lp and idd at tt | met |
