@@ -12,7 +12,7 @@
 * density at I_Q equals the follower load's (W/L 160 at 5 or 50 nA) in both ranges:
 * H sits at the load diode's level (0.18 and 0.26 V at tt) and the pair's drains match.
 * Weak inversion (gm/ID 27 /V), so gm does not change with the width; L = 0.35 keeps
-* the gate capacitance at H low enough for 53 degrees of loop margin at ff
+* the gate capacitance at H low enough for 55 degrees of loop margin at ff
 XMNA   X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20.4 l=0.35 ad=5.916 as=5.916 pd=41.38 ps=41.38
 XMNB   XB GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=183.6 l=0.35 ad=53.24 as=53.24 pd=367.8 ps=367.8
 * drain switch, on in the 2 kHz range: the idle fingers' drains leave X in the fast range

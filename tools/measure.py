@@ -431,6 +431,14 @@ def loop_gain(run):
     return frequency, (tv * ti - 1) / (tv + ti + 2)
 
 
+def loop_phase(loop):
+    """Phase of T in degrees, unwrapped from its low-frequency value, which is taken as
+    180 where T starts negative and 0 where it starts positive."""
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    start = 180.0 if np.real(loop[0]) < 0 else 0.0
+    return phase - 360.0 * np.round((phase[0] - start) / 360.0)
+
+
 def bench_loop(run):
     rng = op_file(run, "loop")
     frequency, loop = loop_gain(run)
@@ -454,9 +462,7 @@ def bench_loop(run):
     # counter-clockwise, so the margin is the phase travelled past 180 degrees.
     # With T positive at low frequency the margin is the usual 180 + phase.
     inner = np.real(loop[0]) < 0
-    phase = np.degrees(np.unwrap(np.angle(loop)))
-    start = 180.0 if inner else 0.0
-    phase -= 360.0 * np.round((phase[0] - start) / 360.0)
+    phase = loop_phase(loop)
     crossing = phase[k] + share * (phase[k + 1] - phase[k])
     pm = crossing - 180 if inner else 180 + crossing
     name = "loop_z.raw"

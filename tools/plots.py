@@ -63,8 +63,7 @@ def plot_loop():
     for rng, title in RANGES:
         for corner, label, style in CORNERS:
             frequency, loop = measure.loop_gain(measure.Run(folder("loop", corner, rng)))
-            phase = np.degrees(np.unwrap(np.angle(loop)))
-            phase -= 360.0 * np.round((phase[0] - 180.0) / 360.0)
+            phase = measure.loop_phase(loop)
             color = "C0" if rng == 0 else "C1"
             axes[0].semilogx(frequency, 20 * np.log10(np.abs(loop)), color + style,
                              label="%s, %s" % (title, label))
