@@ -130,6 +130,8 @@ def test_bp_biquad_centre():
     result = figures("bp", "ng_biquad")
     assert abs(result["fc_hz"] / 1873 - 1) < 0.005
     assert near(result["peak_gain_db"], 0.0, 0.05)
+    # Q from the -3 dB bandwidth: f0 / (f_high - f_low) = 2
+    assert abs(result["q"] / 2.0 - 1) < 0.02
 
 
 def test_lp_biquad_gain():
@@ -148,6 +150,11 @@ def test_lp_gain_window():
 def test_bp_peak_on_either_edge():
     refused("bp", "bp_edge_high", "bp.raw", "peak on the sweep edge")
     refused("bp", "bp_edge_low", "bp.raw", "peak on the sweep edge")
+
+
+def test_bp_needs_both_half_power_points():
+    refused("bp", "bp_no_upper", "bp.raw", "no -3 dB point above")
+    refused("bp", "bp_no_lower", "bp.raw", "no -3 dB point below")
 
 
 # ---- supply rejection
@@ -272,6 +279,13 @@ def test_rangestep_needs_both_edges():
 
 def test_startup_must_settle():
     refused("startup", "startup_unsettled", "startup.raw", "not settled")
+
+
+def test_startup_settles_to_its_own_offset():
+    # vx - vp settles at +14 mV: within 5 mV of that at 1.5 ms ln 10, as with no offset
+    result = figures("startup", "startup_offset")
+    assert near(result["t_start_ms"], 1.5 * math.log(10) - 0.9, 0.001)
+    refused("startup", "startup_wandering", "startup.raw", "not settled")
 
 
 # ---- loop gain

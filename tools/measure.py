@@ -43,7 +43,7 @@ THD_MIN_PERIODS = 4
 THD_POINTS_PER_PERIOD = 1024            # at least 64; more keeps resampling aliases low
 THD_HARMONICS = range(2, 10)            # harmonics 2 to 9
 STARTUP_VDD_FRACTION = 0.9              # start-up clock starts at VDD 90%
-STARTUP_VX_VP_V = 0.005                 # X within 5 mV of P
+STARTUP_VX_VP_V = 0.005                 # X - P within 5 mV of its settled value
 STARTUP_IDD_FRACTION = 0.1              # I(VDD) within 10% of idle
 
 # frequency sweeps may miss a band edge by rounding only
@@ -230,8 +230,24 @@ def bench_bp(run):
     if not curve < 0:
         raise Refusal(run.path(name), "flat peak at %.4g Hz" % plot.scale[peak])
     shift = -slope / (2 * curve)
-    return [("fc_hz", math.exp(x[1] + shift)),
-            ("peak_gain_db", offset - slope * slope / (4 * curve))], rng
+    centre = math.exp(x[1] + shift)
+    top = offset - slope * slope / (4 * curve)
+    low = half_power(run, name, plot.scale[peak::-1], gain[peak::-1] - top, "below")
+    high = half_power(run, name, plot.scale[peak:], gain[peak:] - top, "above")
+    return [("fc_hz", centre), ("peak_gain_db", top), ("q", centre / (high - low))], rng
+
+
+def half_power(run, name, frequency, drop, side):
+    """First frequency from the peak outward where DROP (dB) falls through -3.01 dB."""
+    level = -10 * math.log10(2)
+    below = np.nonzero(drop < level)[0]
+    if len(below) == 0:
+        raise Refusal(run.path(name), "no -3 dB point %s the peak within the sweep" % side)
+    k = below[0]
+    share = (drop[k - 1] - level) / (drop[k - 1] - drop[k])
+    logf = math.log(frequency[k - 1]) + share * (math.log(frequency[k]) -
+                                                 math.log(frequency[k - 1]))
+    return math.exp(logf)
 
 
 def bench_lp(run):
@@ -396,7 +412,9 @@ def bench_startup(run):
     first = reached[0]
     t90 = float(np.interp(level, vdd[first - 1:first + 1], time[first - 1:first + 1]))
     idle = values["idd"]
-    gap = np.abs(plot.vector("vx") - plot.vector("vp")) - STARTUP_VX_VP_V
+    # a part's own offset is no failure to start: X - P against its settled value
+    settled_gap = values["vx"] - values["vp"]
+    gap = np.abs(plot.vector("vx") - plot.vector("vp") - settled_gap) - STARTUP_VX_VP_V
     drift = np.abs(plot.vector("idd") - idle) - STARTUP_IDD_FRACTION * abs(idle)
     times = [t for t in (last_excess(time, gap), last_excess(time, drift)) if t is not None]
     if not times:

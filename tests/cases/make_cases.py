@@ -234,15 +234,17 @@ def make_psrdiv():
     write_lowpass(os.path.join(path, "psrdiv_lp.raw"), 1)
 
 
-def make_startup(name, idd_tau, gap_tau, blip=False):
-    """VDD ramps 0 to 0.6 V in 1 ms; idd and vx - vp settle exponentially."""
+def make_startup(name, idd_tau, gap_tau, blip=False, offset=0.0, wander=0.0):
+    """VDD ramps 0 to 0.6 V in 1 ms; idd and vx - vp settle exponentially, vx - vp to
+    OFFSET; WANDER adds a 4 ms sine of that amplitude that never dies out."""
     path = folder(name)
     time = np.concatenate((np.arange(0, 5e-3, 5e-6), np.arange(5e-3, 20e-3 + 1e-9, 1e-4)))
     vdd = 0.6 * np.clip(time / 1e-3, 0, 1)
     idle = 65e-9
     idd = idle * (1 - np.exp(-time / idd_tau))
     vp = vdd / 2
-    vx = vp + 0.05 * np.exp(-time / gap_tau)
+    vx = vp + offset + 0.05 * np.exp(-time / gap_tau)
+    vx = vx + wander * np.sin(2 * np.pi * time / 4e-3)
     if blip:
         vx = vx + 0.01 * (np.abs(time - 17e-3) < 0.15e-3)
     columns = [("time", time), ("vdd", vdd), ("vrange", 0 * time), ("vp", vp),
@@ -333,7 +335,9 @@ def make_guards():
         write_op(os.path.join(path, "lp_op.raw"))
         write_lowpass(os.path.join(path, "lp.raw"), 0, scale)
     # band-pass peak on either sweep edge (centre 1873 Hz, Q = 2)
-    for name, start, stop in (("bp_edge_high", 10, 1.5e3), ("bp_edge_low", 3e3, 1e5)):
+    # the last two keep the peak inside but miss one -3 dB point (1462 and 2399 Hz)
+    for name, start, stop in (("bp_edge_high", 10, 1.5e3), ("bp_edge_low", 3e3, 1e5),
+                              ("bp_no_upper", 10, 2.2e3), ("bp_no_lower", 1.6e3, 1e5)):
         path = folder(name)
         frequency = sweep(start, stop, 20)
         _, bandpass = biquad(frequency, 1873.0, 2.0)
@@ -409,6 +413,9 @@ def main():
     make_startup("startup_idd_last", idd_tau=1e-3, gap_tau=0.5e-3)
     make_startup("startup_gap_last", idd_tau=0.5e-3, gap_tau=1.5e-3)
     make_startup("startup_unsettled", idd_tau=1e-3, gap_tau=0.5e-3, blip=True)
+    make_startup("startup_offset", idd_tau=0.5e-3, gap_tau=1.5e-3, offset=0.014)
+    make_startup("startup_wandering", idd_tau=0.5e-3, gap_tau=1.5e-3, offset=0.014,
+                 wander=0.008)
     frequency = sweep(10, 1e8, 20)
     single = 100 / (1 + 1j * frequency / 1e3)
     make_loop("loop_no_cross", single[frequency <= 1e4], frequency[frequency <= 1e4])
