@@ -5,11 +5,6 @@
 PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES  := bp lp psr noise thd thd400 idd offset loop startup late psrdiv
-# steps RANGE itself
-STEPPED  := rangestep
-CORNERS  := tt_27C_0v60 ss_0C_0v54 ff_70C_0v66
-RANGES   := slow fast
 RANGE    ?= slow
 CORNER   ?= tt_27C_0v60
 STAMP    := build/.python-deps
@@ -31,17 +26,9 @@ tables: $(STAMP)
 		{ echo "tables: no sky130A kit under PDK_ROOT=\"$(PDK_ROOT)\"" >&2; exit 1; }
 	$(PYTHON) tools/tables.py
 
-# ---- transistor benches at one corner and range
+# ---- transistor benches of one range at one corner
 sim: $(STAMP)
-	@case " $(RANGES) " in *" $(RANGE) "*) ;; *) echo "sim: RANGE must be one of: $(RANGES)" >&2; exit 2;; esac
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "sim: CORNER must be one of: $(CORNERS)" >&2; exit 2;; esac
-	@rng=$$( [ "$(RANGE)" = fast ] && echo 1 || echo 0 ); status=0; \
-	for bench in $(BENCHES); do \
-		signoff sim signoff/lubfilter.toml $$bench --corner $(CORNER) --at rng=$$rng || status=1; \
-	done; \
-	for bench in $(STEPPED); do \
-		signoff sim signoff/lubfilter.toml $$bench --corner $(CORNER) || status=1; \
-	done; exit $$status
+	$(PYTHON) tools/sim.py $(RANGE) $(CORNER)
 
 # ---- measurement tests, then sign-off of every configuration, then what is open
 test: $(STAMP)

@@ -29,10 +29,14 @@ Cload   vout 0 100f
 Vprobe  xf x dc 0 ac 1
 Iprobe  0 x dc 0 ac 0
 
-* X-port fixture: a second conveyor on its own supply, Y and Z held at VCM, so that a
-* current into its X reads the conveyor's own R_X + sL_X, without the filter's Z path
+* X-port fixture: a second conveyor with its own supply and bias, Y and Z held at VCM,
+* so that a current into its X reads the conveyor's own R_X + sL_X, without the
+* filter's Z path, and nothing of it hangs on the device's bias lines
 Vvddrx  vddrx 0 {vdd}
-xrx     vddrx 0 vcm xrx xrx vcm nbias pbias nbiasq pbiasq slow lub_ccii
+Vibsrx  ibsuprx 0 {vdd}
+Ibiasrx ibsuprx ibiasrx 5n
+xbiasrx vddrx 0 ibiasrx range nbiasrx pbiasrx nbiasqrx pbiasqrx slowrx lub_bias
+xrx     vddrx 0 vcm xrx xrx vcm nbiasrx pbiasrx nbiasqrx pbiasqrx slowrx lub_ccii
 Irx     0 xrx dc 0 ac 0
 
 .control

@@ -22,6 +22,9 @@ Rshp    0 vhp 1k
 xdut    vdd 0 ibias range vlp vbp vhp vout lubfilter
 Cload   vout 0 100f
 
+* xhigh_po body noise, which the kit's model omits
+.include noise_twin.inc
+
 .control
 set num_threads=1
 * .noise keeps its own vectors; a save list here stops the analysis

@@ -42,15 +42,6 @@ XR1_22 r1_21 r1_22 VSS sky130_fd_pr__res_high_po w=0.69 l=177.47
 XR1_23 r1_22 r1_23 VSS sky130_fd_pr__res_high_po w=0.69 l=177.47
 XR1_24 r1_23 r1_24 VSS sky130_fd_pr__res_high_po w=0.69 l=177.47
 XR1_25 r1_24 P     VSS sky130_fd_pr__res_high_po w=0.69 l=177.47
-* R1 body noise
-* The kit's xhigh_po body is behavioural (voltage coefficients), so ngspice gives
-* it no noise; only the heads are noisy (high_po is noisy as it stands). A linear
-* twin of the xhigh_po body value, shorted by a 0 V source, injects its 4kT/R
-* current across R1's xhigh_po strips. It carries no current in op, ac or tran.
-* Needs the combined library's sheet parameters.
-VR1_NOISE r1_noise VSS 0
-RR1_NOISE r1_noise VSS {5*sw_sky130_fd_pr__res_xhigh_po_rs*(22.01*rtc-0.0592)/(0.634+2*sw_polycd)}
-FR1_NOISE VLP r1_5 VR1_NOISE 1
 
 * ---- R2, X to N
 * same strips as R1
@@ -79,10 +70,6 @@ XR2_22 r2_21 r2_22 VSS sky130_fd_pr__res_high_po w=0.69 l=177.47
 XR2_23 r2_22 r2_23 VSS sky130_fd_pr__res_high_po w=0.69 l=177.47
 XR2_24 r2_23 r2_24 VSS sky130_fd_pr__res_high_po w=0.69 l=177.47
 XR2_25 r2_24 N     VSS sky130_fd_pr__res_high_po w=0.69 l=177.47
-* R2 body noise, as for R1
-VR2_NOISE r2_noise VSS 0
-RR2_NOISE r2_noise VSS {5*sw_sky130_fd_pr__res_xhigh_po_rs*(22.01*rtc-0.0592)/(0.634+2*sw_polycd)}
-FR2_NOISE X r2_5 VR2_NOISE 1
 
 * ---- P side
 * base C1: two units, about 3.4 pF; with the bank's plate, keeper, R1 and 30 fF: 3.88 pF
