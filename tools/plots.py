@@ -3,7 +3,7 @@
 # datasheet curves from a sign-off run's raw files
 # ======================================================================
 """Draw the datasheet's main curves from the raw files that `signoff run
-signoff/lubfilter.toml` leaves in build/signoff/lubfilter/spec, into docs/plots."""
+signoff/lubfilter.toml` leaves in build/signoff/lubfilter/spec, into doc/plots."""
 
 import os
 import sys
@@ -19,7 +19,7 @@ import measure  # noqa: E402
 import rawfile  # noqa: E402
 
 RUNS = os.path.join("build", "signoff", "lubfilter", "spec")
-OUT = os.path.join("docs", "plots")
+OUT = os.path.join("doc", "plots")
 CORNERS = (("tt_27C_0v60", "tt 27 C 0.60 V", "-"),
            ("ss_0C_0v54", "ss 0 C 0.54 V", "--"),
            ("ff_70C_0v66", "ff 70 C 0.66 V", ":"))

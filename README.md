@@ -57,7 +57,7 @@ Rows marked **unmet** are on signoff/pending with their reasons.
 
 The resistors are a series composite of res_xhigh_po and res_high_po whose temperature
 coefficients cancel, so that the RC pole stays inside ±30 % at the extreme corners
-without trimming (docs/design-notes.md, note 10).
+without trimming (doc/design-notes.md, note 10).
 
 In the 2 kHz range the banks tie to VSS, so only the base capacitor meets VBP and VHP:
 band-pass and high-pass gain is then −20 dB (−20.5 dB at tt in the run above) while the
