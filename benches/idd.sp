@@ -3,8 +3,10 @@ lubfilter bench: idle supply current
 * idd.sp  supply current after power-up, inputs at rest
 * ----------------------------------------------------------------------------
 
-* supplies and bias
+* supplies and bias: the bias block on its own source from the same ramp, so that the
+* core's current and the bias block's are read apart
 Vvdd    vdd 0 pwl(0 0 100u {vdd})
+Vvddb   vddb 0 pwl(0 0 100u {vdd})
 Vibs    ibsup 0 pwl(0 0 100u {vdd})
 Ibias   ibsup ibias pwl(0 0 100u 5n)
 Vrange  range 0 pwl(0 0 100u {rng*vdd})
@@ -15,23 +17,24 @@ Rslp    vcm vlp 1k
 Rsbp    0 vbp 1k
 Rshp    0 vhp 1k
 
-* device and load
+* device, placed block by block as lubfilter wires it
 .include ../cells/lub_ccii.spice
-.include ../cells/lubfilter.spice
-xdut    vdd 0 ibias range vlp vbp vhp vout lubfilter
+xbias   vddb 0 ibias range nbias pbias nbiasq pbiasq slow lub_bias
+xccii   vdd 0 p x x p nbias pbias nbiasq pbiasq slow lub_ccii
+xrc     p x vout vlp vbp vhp slow 0 lub_rc
 Cload   vout 0 100f
 
 .control
 set num_threads=1
 * only the nodes the figures and guards use
-save v(vdd) v(range) v(vout) v(xdut.p) v(xdut.x) i(vvdd) @m.xdut.xc.xx.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vdd) v(range) v(vout) v(p) v(x) i(vvdd) i(vvddb)
 tran 2u 20m 0 20u uic
-let vp = v(xdut.p)
-let vx = v(xdut.x)
+let vp = v(p)
+let vx = v(x)
 let vn = v(vout)
-let idd = -i(vvdd)
+let ibias = -i(vvddb)
+let idd = -i(vvdd) + ibias
 let vrange = v(range)
-let ixq = @m.xdut.xc.xx.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
-write idd.raw ixq vdd vrange vp vx vn idd
+write idd.raw ibias vdd vrange vp vx vn idd
 .endc
 .end

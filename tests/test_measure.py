@@ -236,7 +236,8 @@ def test_idd_settled_mean():
     # ngspice PWL: 200 nA until 10 ms, 60 to 70 nA over the settled window
     result = figures("idd", "ng_idd")
     assert near(result["idd_na"], 65.0, 0.01)
-    assert near(result["ixq_na"], 20.0, 0.01)
+    assert near(result["ibias_na"], 20.0, 0.01)
+    assert near(result["icore_na"], 45.0, 0.01)
 
 
 def test_offset_settled_mean():

@@ -332,10 +332,11 @@ def bench_thd(run, bench):
 
 def bench_idd(run):
     name = "idd.raw"
-    plot = run.plot(name, "tran", ("ixq",) + COMMON)
+    plot = run.plot(name, "tran", ("ibias",) + COMMON)
     rng, values = op_tran(run, name, plot)
-    ixq = window_mean(plot.scale, plot.vector("ixq"), settled_start(plot.scale))
-    return [("idd_na", values["idd"] * 1e9), ("ixq_na", ixq * 1e9)], rng
+    bias = window_mean(plot.scale, plot.vector("ibias"), settled_start(plot.scale))
+    return [("idd_na", values["idd"] * 1e9), ("ibias_na", bias * 1e9),
+            ("icore_na", (values["idd"] - bias) * 1e9)], rng
 
 
 def rest_offsets(run, name):

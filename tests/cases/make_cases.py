@@ -23,7 +23,7 @@ DECKS = os.path.join(HERE, "decks")
 SEED = 20240601
 
 # vectors ngspice writes as i(name); the rest as v(name)
-CURRENTS = {"idd", "ixq", "ip"}
+CURRENTS = {"idd", "ibias", "ip"}
 
 
 # ---- raw writer (the layout ngspice writes)
