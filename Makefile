@@ -9,7 +9,7 @@ RANGE    ?= slow
 CORNER   ?= tt_27C_0v60
 STAMP    := build/.python-deps
 
-.PHONY: all tables sim test pending plots layout pex model sweeps clean
+.PHONY: all tables sim test pending plots results layout pex model sweeps clean
 
 all: test
 
@@ -44,6 +44,10 @@ plots: $(STAMP)
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	@test -d build/signoff/lubfilter/spec || signoff run signoff/lubfilter.toml
 	$(PYTHON) tools/plots.py
+
+# ---- results tables of README and datasheet, from the last sign-off runs
+results:
+	$(PYTHON) tools/results.py
 
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
