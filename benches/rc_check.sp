@@ -30,6 +30,11 @@ CLOAD_N N 0 100f
 XRC P X N VLP VBP VHP SLOW 0 lub_rc
 * short-circuit current at P as a voltage, 1 V per A, for .noise
 HSENSE SENSE 0 VP 1
+* R1's xhigh_po body noise, as benches/noise_twin.inc puts it in the filter benches
+.param rtwin = {5*sw_sky130_fd_pr__res_xhigh_po_rs*(22.01*rtc-0.0592)/(0.634+2*sw_polycd)}
+Vr1twin r1twin 0 0
+Rr1twin r1twin 0 {rtwin}
+Fr1twin VLP xrc.r1_5 Vr1twin 1
 
 .control
 set num_threads=1
@@ -77,7 +82,7 @@ echo "20k C at 19 kHz: P $&c20_p F  N $&c20_n F  (G: P $&g20_p S  N $&g20_n S)"
 
 * R1 noise: xhigh_po heads and body twin, high_po heads and bodies, against 4kT/R1, at 1 kHz
 noise v(sense) vp lin 1 1k 1k 1
-let r1_square = onoise_r.xrc.rr1_noise^2
+let r1_square = onoise_rr1twin^2
 foreach strip 1 2 3 4 5
   let r1_square = r1_square + onoise_r.xrc.xr1_{$strip}.rend1^2 + onoise_r.xrc.xr1_{$strip}.rend2^2
 end
