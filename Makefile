@@ -9,7 +9,7 @@ RANGE    ?= slow
 CORNER   ?= tt_27C_0v60
 STAMP    := build/.python-deps
 
-.PHONY: all tables sim test pending plots results layout pex model sweeps clean
+.PHONY: all tables sim test pending plots results layout layout-png pex model sweeps clean
 
 all: test
 
@@ -52,8 +52,16 @@ results:
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
+# ---- conveyor core layout (gdstk), and its picture for the datasheet
+layout: $(STAMP)
+	$(PYTHON) layout/core.py build/gds/lub_ccii.gds
+
+layout-png: layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/layout_png.py build/gds/lub_ccii.gds doc/plots/layout.png
+
 # ---- views not built yet
-layout pex model sweeps:
+pex model sweeps:
 	@echo "$@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:
