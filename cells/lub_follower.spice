@@ -30,9 +30,4 @@ XMR    VG VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 ad=0.44 as=0.44 pd=3.
 * half the NBIAS diode (w=8 l=4): 1.25 / 12.5 nA
 XMRS   VG NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire loads (estimates)
-CW1    S VSS 5f
-CW2    D2 VSS 3f
-CW3    H VSS 5f
-CW4    VG VSS 3f
 .ends lub_follower

@@ -38,8 +38,4 @@ XMMIN  GP NBIASQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=4 ad=0.46 as=0.46 p
 * 1/4 of MP by size; its smaller |VDS| makes the copy about 1.6x at tt
 XMPD   GP GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
-* wire loads (estimates)
-CW1    K VSS 3f
-CW2    GP VSS 5f
-CW3    X VSS 5f
 .ends lub_xstage

@@ -10,6 +10,4 @@ XMNZA  Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20.4 l=0.35 ad=5.916 as=5.916 
 XMNZB  ZB GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=183.6 l=0.35 ad=53.24 as=53.24 pd=367.8 ps=367.8
 XMSZ   Z SLOW ZB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
-* wire load (estimate)
-CW1    Z VSS 5f
 .ends lub_zmirror
