@@ -355,6 +355,8 @@ def test_loop_inner_positive_loop_margin():
     angle = math.degrees(np.angle(loop(low))) % 360
     result = figures("loop", "loop_inner")
     assert result["t0_sign"] == -1.0
+    # the low-frequency loop gain itself, 400/(1 - 24) at the sweep's lowest frequency
+    assert near(result["t0"], loop(1.0).real, 0.2)
     assert near(result["pm_deg"], angle - 180, 0.5)
     assert abs(result["ugf_hz"] / low - 1) < 0.01
 

@@ -492,7 +492,7 @@ def bench_loop(run):
     zx = math.exp(at_frequency(run, name, plot.scale, np.log(impedance), F_NOM_HZ[rng],
                                "f_nom"))
     return [("pm_deg", pm), ("ugf_hz", ugf), ("zx_kohm", zx / 1e3),
-            ("t0_sign", -1.0 if inner else 1.0)], rng
+            ("t0_sign", -1.0 if inner else 1.0), ("t0", float(np.real(loop[0])))], rng
 
 
 def measure(bench, folder):

@@ -7,8 +7,9 @@ pole to 2 kHz or 20 kHz, and the pin that is driven selects low-pass (VLP), band
 or high-pass (VHP), with D(s) = s²C²R² + sCR + 1 (Q = 1). It runs from 0.54 to 0.66 V over
 0 to 70 °C with its input centred at half the supply.
 
-This is the first cut: every block is transistors at schematic level, sized by hand.
-Nothing is drawn yet.
+Every block is transistors, sized by hand. The conveyor core lub_ccii (follower, X stage and
+Z mirror) is drawn by layout/core.py and every row of the specification is judged on its
+extraction; the bias block and the passive network are simulated from their schematics.
 
 ## 1. Block diagram
 
@@ -29,31 +30,31 @@ Nothing is drawn yet.
 | lub_xstage | cells/lub_xstage.spice | class-AB push-pull X stage, quiescent current from the fixed lines, NMOS half switched with the range |
 | lub_zmirror | cells/lub_zmirror.spice | copies of both X-stage halves into Z |
 | lub_rc | cells/lub_rc.spice | R1, R2 (2.03 MΩ, res_xhigh_po and res_high_po in series), C1, C2 and their banks, range switches, plate keepers, bottom-plate parasitics |
-| lub_ccii | cells/lub_ccii.spice | the conveyor core: follower, X stage, Z mirror |
+| lub_ccii | cells/lub_ccii.spice, layout/core.py | the conveyor core: follower, X stage, Z mirror, drawn as one cell with XF as its own pin |
 | lubfilter | cells/lubfilter.spice | the filter: bias, conveyor (Y = Z = P, XF = X), passives |
 
 ## 2. Results
 
-The table below gives the worst figure of each row of the specification over the three
-corners (tt_27C_0v60, ss_0C_0v54, ff_70C_0v66), with its corner. Every figure comes from
-the schematic (no layout is extracted yet) in the run `signoff run signoff/lubfilter.toml`
-of 2026-12-24 (signoff 1.6c, its spec/values.csv); noise figures are .noise estimates.
-Rows marked **unmet** are on signoff/pending with their reasons.
+Each table gives, for every row, the worst figure over the corners with its corner, the
+span, the netlist it was simulated on, and the run it comes from; the tables are written by
+tools/results.py (`make results`) from signoff's own values. Rows that are missed are on
+signoff/pending with their reasons. Noise figures are ngspice .noise estimates.
 
-| row | limit | 2 kHz range | 20 kHz range | status |
-|---|---|---|---|---|
-| band-pass centre (Hz) | ±30 % | 1887 tt; 1494 ss; 2423 ff | 19 009 tt; 14 657 ss; 24 582 ff | met |
-| low-pass gain at f0/10 (dB) | −1.0 to +0.5 | −0.04 ff to +0.08 ss | +0.01 to +0.03 | met |
-| supply rejection (dB) | ≥ 30 | 35.5 ss | 35.2 ss | met |
-| THD, 300 mVpp at f0/10 (%) | ≤ 1 | 0.33 ss | 0.83 ss | met |
-| output noise, .noise estimate (µVrms) | ≤ 300 | 191 tt | 282 ff | met |
-| supply current at tt (nA) | ≤ 80 / 800 | 77.6 | 250.3 | met |
-| X-to-Y offset sigma, 30 samples at tt (mV) | ≤ 6 | 4.64 | 5.20 | met |
-| follower phase margin (deg) | ≥ 50 | 71.2 tt | 55.0 ff | met |
-| start-up from 0 V (ms) | ≤ 10 | 0.98 ss | 0.14 ss | met |
-| model against transistors | ≤ 10 % | not built | not built | **unmet**, pending |
-| stretch: supply rejection (dB) | ≥ 40 | 35.5 ss | 35.2 ss | stretch, unmet |
-| stretch: THD at 400 mVpp, tt (%) | ≤ 1 | 0.22 | 0.21 | stretch, met |
+Filter, at the specification's three corners (tt_27C_0v60, ss_0C_0v54, ff_70C_0v66):
+
+<!-- results:lubfilter begin -->
+<!-- results:lubfilter end -->
+
+Drawn core alone (DRC in Magic and KLayout, LVS in netgen, follower margin on its
+extraction):
+
+<!-- results:lub_ccii begin -->
+<!-- results:lub_ccii end -->
+
+Crossings of process, supply, temperature and passives (signoff/crossings.toml):
+
+<!-- results:crossings begin -->
+<!-- results:crossings end -->
 
 The resistors are a series composite of res_xhigh_po and res_high_po whose temperature
 coefficients cancel, so that the RC pole stays inside ±30 % at the extreme corners
@@ -70,20 +71,27 @@ band-pass supply rejection is only 3.3 to 4.9 dB (bench psrdiv). A step of RANGE
 ## 3. Use
 
     make sim RANGE=slow CORNER=ss_0C_0v54    # every transistor bench at one corner and range
-    make test                                # measurement tests, sign-off of signoff/*.toml, open items
+    make layout                              # draw the conveyor core: build/gds/lub_ccii.gds
+    make pex                                 # extract it and run the filter on the extraction
+    make test                                # tests, layout, sign-off of signoff/*.toml, open items
 
 `make sim` takes RANGE=slow|fast and CORNER=tt_27C_0v60|ss_0C_0v54|ff_70C_0v66 and stops
 with the list of valid values on anything else. `make tables` runs tools/tables.py, which
 sweeps the four SKY130 1.8 V core devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8,
 pfet_01v8_lvt) at the three corners and writes gm/ID, gmb/ID and bulk-driven tables to
-build/tables/, with a sizing summary in build/tables/summary.txt. `make layout`, `make pex`,
-`make model` and `make sweeps` are not built yet and exit non-zero saying so.
+build/tables/, with a sizing summary in build/tables/summary.txt. `make sim` simulates the
+extraction of build/gds/lub_ccii.gds, so run `make layout` first. `make plots` draws the
+datasheet's curves and `make layout-png` the layout picture; `make results` rewrites the
+results tables. `make model` and `make sweeps` are not built yet and exit non-zero saying
+so.
 
-The targets install the Python packages they use (numpy, pytest) from requirements.txt.
-The project also needs, on the machine, ngspice 45, the sky130A kit under PDK_ROOT and the
-sign-off command `signoff`. `signoff` judges every figure against the specification; its
-last line is the verdict, and only SIGNOFF PASS is signed off. This first cut ends
-SIGNOFF OPEN: every item that fails is on signoff/pending.
+The targets install the Python packages they use (numpy, pytest, gdstk; matplotlib for the
+plots) from requirements.txt. The project also needs, on the machine, ngspice 45, Magic,
+netgen and KLayout (which signoff drives for DRC, LVS and extraction), the sky130A kit under
+PDK_ROOT and the sign-off command `signoff`. `signoff` judges every figure against the
+specification; its last line is the verdict, and only SIGNOFF PASS is signed off. The
+configurations end as follows: lub_ccii SIGNOFF PASS; lubfilter and crossings SIGNOFF OPEN,
+every item that fails being on signoff/pending.
 
 ## 4. Files
 
@@ -91,8 +99,8 @@ SIGNOFF OPEN: every item that fails is on signoff/pending.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, the reason for each size beside the device |
 | benches/ | plain ngspice decks, one per figure: bp, lp, psr, noise, thd, thd400, idd, offset, loop, startup, late; psrdiv and rangestep (recorded, no rows); rc_check for the passive block alone |
-| tools/ | measure.py (figures and guards from ngspice raw files), rawfile.py, tables.py, plots.py |
-| tests/ | pytest tests of measure.py; tests/cases/ holds their inputs and the generator that writes them |
-| signoff/ | lubfilter.limits.toml (locked), lubfilter.toml, pending |
-| docs/ | the datasheet and its plots (drawn by tools/plots.py, `make plots`), design notes, the review table |
-| doc/ | design review record |
+| layout/ | core.py: the conveyor core drawn with gdstk (`make layout`) |
+| tools/ | measure.py (figures and guards from ngspice raw files), rawfile.py, tables.py, plots.py, layout_png.py, results.py, sim.py (`make sim`) |
+| tests/ | pytest tests of measure.py; tests/cases/ holds their inputs and the generator that writes them; tests/faults/ the planted layout fault |
+| signoff/ | lubfilter.limits.toml and lub_ccii.limits.toml (locked), lubfilter.toml, lub_ccii.toml, crossings.toml, pending |
+| doc/ | datasheet.md and its plots (doc/plots/, drawn by tools/plots.py and tools/layout_png.py), design-notes.md, design_review.rst (the review record: every finding, the run that shows it, its present result) |

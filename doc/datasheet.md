@@ -7,11 +7,12 @@ from 0.54 to 0.66 V over 0 to 70 °C. A bulk-driven class-AB CCII+ drives two re
 (res_xhigh_po and res_high_po in series, with opposite temperature coefficients) and two
 MIM capacitors, each with a bank that RANGE switches to VSS. The pole is
 2 kHz (RANGE low) or 20 kHz (RANGE high), with Q = 1; the pin that is driven selects
-low-pass, band-pass or high-pass. The IP draws under 80 nA in the 2 kHz range.
+low-pass, band-pass or high-pass.
 
-Every figure in this datasheet comes from the transistor-level schematic (no layout has
-been extracted yet) in the run `signoff run signoff/lubfilter.toml` of 2026-12-24, at the
-three corners tt_27C_0v60, ss_0C_0v54 and ff_70C_0v66. Noise figures are ngspice .noise
+Every figure in this datasheet comes from transistor-level simulation in the runs named
+beside each table, at the three corners tt_27C_0v60, ss_0C_0v54 and ff_70C_0v66: the
+conveyor core lub_ccii is simulated from the extraction of its layout (layout/core.py), the
+bias block and the passive network from their schematics. Noise figures are ngspice .noise
 estimates. No figure comes from a behavioural model.
 
 ## 2. Pins
@@ -43,25 +44,28 @@ gain is 20 dB lower there; the pole, Q and the low-pass response are the same.
 
 ## 4. Performance
 
-The table gives the worst figure of each specified row over the three corners, and the
-corner where it occurs. Every row is met on the schematic; the comparison with the behavioural model is not built
-yet and is listed on signoff/pending.
+The table gives the worst figure of each row over the three corners, with its corner and
+the span over the corners (or over the 30 mismatch samples at tt). Rows marked missed are
+listed with their reasons on signoff/pending; the comparison with the behavioural model is
+not built yet.
 
-| parameter | condition | limit | 2 kHz range | 20 kHz range |
-|---|---|---|---|---|
-| band-pass centre | untrimmed | ±30 % | 1887 Hz tt, 1494 Hz ss, 2423 Hz ff | 19.01 kHz tt, 14.66 kHz ss, 24.58 kHz ff |
-| low-pass gain | at f0/10 | −1.0 to +0.5 dB | +0.08 dB (ss) | +0.03 dB (tt) |
-| supply rejection | at f0/2, low-pass output | ≥ 30 dB | 35.5 dB (ss) | 35.2 dB (ss) |
-| THD | 300 mVpp at f0/10 | ≤ 1 % | 0.33 % (ss) | 0.83 % (ss) |
-| output noise (.noise estimate) | 10 Hz to 10 f0 | ≤ 300 µVrms | 191 µVrms (tt) | 282 µVrms (ff) |
-| supply current | tt | ≤ 80 nA / 800 nA | 77.6 nA | 250.3 nA |
-| X-to-Y offset, sigma | 30 samples at tt | ≤ 6 mV | 4.64 mV | 5.20 mV |
-| follower phase margin | filter as load | ≥ 50° | 71.2° (tt) | 55.0° (ff) |
-| start-up | from 0 V supply | ≤ 10 ms | 0.98 ms (ss) | 0.14 ms (ss) |
+<!-- results:lubfilter begin -->
+<!-- results:lubfilter end -->
+
+Supply current at each corner (idd bench, IBIAS = 5 nA, RANGE static, inputs at rest):
+
+<!-- results:idd begin -->
+<!-- results:idd end -->
+
+Q from the band-pass −3 dB bandwidth at each corner (bp bench):
+
+<!-- results:q begin -->
+<!-- results:q end -->
 
 The follower's loop gain, broken at XF with the filter as its load, is shown below. The
-Z output closes a second, positive loop through P, so the loop gain starts near −20 and
-the margin is the phase travelled past 180° at the unity crossing.
+Z output closes a second, positive loop through P, so the loop gain starts negative, at
+−22 to −39 over the corners (loop bench, schematic run of 2026-12-24), and the margin is
+the phase travelled past 180° at the unity crossing.
 
 ![Follower loop gain](plots/loop.png)
 
@@ -77,4 +81,10 @@ These figures are recorded at the three corners and are not rows of the specific
 | X-port impedance of the conveyor at f0 (loop bench fixture) | 300 to 661 kΩ |
 | V(VOUT) − V(VLP) sigma, 30 samples at tt (offset bench) | 6.1 mV (2 kHz), 7.5 mV (20 kHz) |
 
-The plots are drawn by tools/plots.py (`make plots`) from the raw files of the run above.
+Figures in this section come from the schematic run of 2026-12-24, before the core was drawn.
+
+![Layout of the conveyor core](plots/layout.png)
+
+The plots are drawn by tools/plots.py (`make plots`) from the raw files of the run of
+section 4, and the layout by tools/layout_png.py (`make layout-png`) from
+build/gds/lub_ccii.gds.

@@ -15,8 +15,9 @@ near 60 kHz. The plan's budget of 60 fF at X did not count the body.
 Fix: the pair went to 60 um² each, R1 and R2 to about 2.1 MOhm with the capacitors
 doubled (the X pole moves by 4 against the loop's unity gain), the follower loads to short
 L (0.5 um) for a mirror pole well above the loop's unity gain, and the X-stage PMOS half to
-small gates so that its mirror node is fast. The loop bench now gives 53.4 to 81.9 degrees
-over the corners (the run of the README's results section).
+small gates so that its mirror node is fast. On the schematic the loop bench then gave
+55.0 to 81.7 degrees over the corners (`signoff run signoff/lubfilter.toml` of
+2026-12-24, before the core was drawn); the drawn core's figures are in the README's results.
 
 ## 2. Systematic X-to-Y offset of up to 14 mV
 
@@ -51,9 +52,11 @@ in the 2 kHz range; the gate-line replica and the matched drains keep the follow
 
 ## 4. X stage too weak at ss
 
-With I_A = 5 nA the X stage idled at 7 nA at ss and could not source the 7.4 nA that the
-doubled capacitors draw at 300 mVpp: THD was 1.67 % at ss in the 2 kHz range. Fix: I_A
-doubled to 10 nA; THD there fell to 0.29 % in the next run (0.33 % in the README's run).
+With I_A at half its present value the X stage idled at 7 nA at ss and could not source
+the 7.4 nA that the doubled capacitors draw at 300 mVpp: THD was 1.67 % at ss in the 2 kHz
+range. Fix: I_A doubled, to 8 times the PBIASQ diode: 20 nA nominal, 11.9 nA at ss and
+17.1 nA at ff (operating point of the idd bench); THD there fell to 0.29 %, and 0.33 % in
+the schematic sign-off run of 2026-12-24.
 
 ## 5. Loop gain negative at low frequency
 
@@ -69,10 +72,14 @@ analytic inner loop covers it.
 ## 6. Resistor noise missing
 
 ngspice makes res_xhigh_po a behavioural element with no thermal noise: R1 gave
-1.3e-15 A/√Hz against 6.2e-14. Fix: lub_rc carries, for each resistor, a linear copy of
-its body value that is shorted by a 0 V source and whose noise current a current source puts
+1.3e-15 A/√Hz against 6.2e-14. Fix: a noise twin for each resistor, a linear copy of its
+body value that is shorted by a 0 V source and whose noise current a current source puts
 across the resistor. It carries no current in op, ac or tran; its noise is within 0.04 % of
-4kT/R (benches/rc_check.sp at tt, ss and ff).
+4kT/R (benches/rc_check.sp at tt, ss and ff). The twin first sat inside lub_rc, which put
+ideal elements in a product cell that LVS or an extraction would drop (finding F3 of the
+review); it is now a bench-side include, benches/noise_twin.inc, that reaches the
+resistor's inner nodes by hierarchical name (xdut.xr.r1_5), and lub_rc holds kit devices
+only. The noise figures did not move (150.97 and 281.95 µVrms at ff before and after).
 
 ## 7. Range switch on-resistance
 
