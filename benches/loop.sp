@@ -39,6 +39,10 @@ xbiasrx vddrx 0 ibiasrx range nbiasrx pbiasrx nbiasqrx pbiasqrx slowrx lub_bias
 xrx     vddrx 0 vcm xrx xrx vcm nbiasrx pbiasrx nbiasqrx pbiasqrx slowrx lub_ccii
 Irx     0 xrx dc 0 ac 0
 
+* the filter's nodes near mid-supply for the operating point: on the extracted core
+* ngspice's Newton search can settle on a false point above VDD at ss 70 C (design notes)
+.nodeset v(p)={vdd/2} v(x)={vdd/2} v(xf)={vdd/2} v(vout)={vdd/2} v(xrx)={vdd/2}
+
 .control
 set num_threads=1
 * only the nodes the figures and guards use

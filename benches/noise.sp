@@ -25,6 +25,10 @@ Cload   vout 0 100f
 * xhigh_po body noise, which the kit's model omits
 .include noise_twin.inc
 
+* the filter's nodes near mid-supply for the operating point: on the extracted core
+* ngspice's Newton search can settle on a false point above VDD at ss 70 C (design notes)
+.nodeset v(xdut.p)={vdd/2} v(xdut.x)={vdd/2} v(vout)={vdd/2}
+
 .control
 set num_threads=1
 * .noise keeps its own vectors; a save list here stops the analysis

@@ -23,6 +23,10 @@ Rshp    0 vhp 1k
 xdut    vdd 0 ibias range vlp vbp vhp vout lubfilter
 Cload   vout 0 100f
 
+* the filter's nodes near mid-supply for the operating point: on the extracted core
+* ngspice's Newton search can settle on a false point above VDD at ss 70 C (design notes)
+.nodeset v(xdut.p)={vdd/2} v(xdut.x)={vdd/2} v(vout)={vdd/2}
+
 .control
 set num_threads=1
 * only the nodes the figures and guards use

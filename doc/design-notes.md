@@ -141,6 +141,46 @@ R/R_xhigh, six times too large in power. Fix: the twin now sits across the xhigh
 alone; benches/rc_check.sp gives R1's noise within 0.04 % of 4kT/R1, and the noise row
 reads 282 µVrms at worst.
 
+## 12. Start-up refused for a part that starts
+
+The start-up bench first measured until V(X) − V(P) came within 5 mV of zero. A mismatch
+sample whose offset settles at 14.5 mV (tt, 20 kHz range, sample 10) started in under
+1 ms, flat from then on with I(VDD) at idle, and was reported as "not settled at 20 ms"
+(finding F1 of the review). Fix: the start-up time runs from VDD at 90 % until
+V(X) − V(P) is within 5 mV of its own settled value and I(VDD) within 10 % of idle, as the
+locked start-up definition now says. The test cases startup_offset (a 14 mV offset that
+settles: starts) and startup_wandering (never settles: refused) cover it, and the rows
+startup_mc_2k and startup_mc_20k run start-up over the 30 mismatch samples at tt.
+
+## 13. The README's first command failed at every corner
+
+`make sim RANGE=slow CORNER=ss_0C_0v54` exited 2 at every corner and range (finding F11):
+`signoff sim CONFIG BENCH --at rng=R` judges every row that reads the bench against the
+figures of this run, so the 20 kHz rows were "missed" on the 2 kHz run and the rows stated
+at typical were judged at ss. Fix: make sim runs tools/sim.py, which runs `signoff sim`
+for each bench at the chosen range, prints signoff's lines only for the rows of that range
+that apply at that corner, and exits 1 only on a kept missed binding row or a failed
+bench. The behaviour of signoff sim itself is on signoff/pending as a tool row.
+
+## 14. The loop fixture hung on the device's bias
+
+The loop bench's X-port fixture, a second conveyor, shared the device's bias lines: a
+second tail gate on PBIAS and more (finding F6). Fix: the fixture has its own lub_bias,
+supply and IBIAS. The margins moved by under 0.01 degree (71.220 to 71.222 at tt and
+55.013 to 55.008 at ff on the schematic), so the first figures stood.
+
+## 15. A false operating point on the extracted core
+
+With the core drawn, every bench that starts from an operating point failed at the
+crossing ss 70 C, 0.54 V, passives high, in the 20 kHz range: ngspice settled on V(X) =
+1.64 V, V(VOUT) = −0.80 V and −2.2 mA from VDD, a point above the supply that no part can
+reach (crossings run of 2026-12-24). The start-up bench, which ramps the supply from 0 V,
+settled normally there, so the part starts; the schematic, whose elements come in another
+order, found the right point. Fix: the operating-point benches set .nodeset on P, X and
+VOUT at VDD/2, a guide for Newton's first step that does not hold the nodes. There the
+band-pass centre is then 15.53 kHz and the loop margin 57.9 degrees; at tt the figures did
+not move (bp 1924.3 Hz, Q 1.148).
+
 ## Open
 
 - The conveyor's X-port impedance at f_nom is 0.2 R (421 kOhm at tt in the 2 kHz range,
