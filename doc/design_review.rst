@@ -6,94 +6,112 @@ lubfilter design review
 =======================
 
 The plan was read against the specification before any circuit existed, and read a second
-time later. Each finding that held is kept below with its failing case, its severity, the
-fix and the test or run that covers it. Present results are in the project's review table
-(docs/review.md).
+time later (S1, S2). Each finding that held is kept below with its failing case, its
+severity, the fix, the test or run that covers it and its present result. Present results
+are from the runs of the README's results section (`signoff run` of signoff/lubfilter.toml,
+signoff/lub_ccii.toml and signoff/crossings.toml, with the conveyor core extracted from its
+layout) unless another bench is named.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 30 22
+   :widths: 5 26 7 24 18 20
 
    * - #
      - failing case
      - severity
      - fix
      - covered by
+     - present result
    * - R1
      - pfet_01v8 passes 2.3 pA at W/L 10, 0.54 V, ss 0 C: no PMOS bias is possible
      - serious
      - every PMOS is pfet_01v8_lvt; gate biases from diodes or replicas
      - idd, startup at ss_0C_0v54; make tables
+     - @@R1
    * - R2
      - X stage on the range-scaled lines: 200 nA in the 20 kHz range, Z-current noise too high
      - serious
      - X stage on the fixed lines (NBIASQ, PBIASQ)
-     - noise_20k; ixq_na from the idd bench
+     - noise_20k; icore_na from the idd bench
+     - @@R2
    * - R3
      - bank plates and junctions add 8 to 13 % to C in the 20 kHz range only
      - serious
      - banks sized with their parasitics so that the 2 kHz total is ten times the 20 kHz one
      - bp_fc_2k, bp_fc_20k
+     - @@R3
    * - R4
      - R_X with no Miller capacitor: margin needs a small capacitance at X
      - serious
      - capacitance budget at X; R_X folded into the centring
      - pm_2k, pm_20k; zx_kohm
+     - @@R4
    * - R5
      - the offset budget left out the follower's loads
      - serious
      - pair and load areas sized together
      - offset_sigma_2k, offset_sigma_20k
+     - @@R5
    * - R6
      - bank switches leak at ff 70 C and the floating plates swing below VSS
      - serious
      - switch R_on and R_off budgets; a keeper holds each floating plate at its node's DC
      - lp_gain_20k, thd_20k at ff; plate_min_v; benches/rc_check.sp
+     - @@R6
    * - R7
      - a dead conveyor passes the one-sided rows
      - serious
      - every deck prints its operating point; measure.py refuses figures on guards
      - tests/test_measure.py, one case per guard
+     - @@R7
    * - R8
      - ripple on a VDD/2 VCM reaches the output in band-pass use
      - serious
      - the datasheet requires a filtered VCM
      - a recorded divider bench (not built yet)
+     - @@R8
    * - R9
      - the loop cannot be broken in the drawn core
      - serious
      - XF is a port of lub_ccii, tied to X in lubfilter
      - loop bench (two-injection probe)
+     - @@R9
    * - R10
      - the band-pass pin and a bias net shared a name
      - serious
      - bias nets named NBIAS, PBIAS, NBIASQ, PBIASQ
      - lp, idd at tt
+     - @@R10
    * - R11
      - the 2 kHz range lowers band-pass and high-pass gain by 20 dB
      - serious
      - inherent in the grounded switches; stated in the datasheet
      - bp peak gain in both ranges; a RANGE-step bench (not built yet)
+     - @@R11
    * - R12
      - Z-mirror mismatch current flows through R1
      - minor
      - X and Z halves matched; V(VOUT) - V(VLP) printed
      - offset bench (vout_vos_mv)
+     - @@R12
    * - R13
      - supply rejection at f_nom/2 sees a noise gain of 1.40 at ss
      - minor
      - the follower's own rejection budgeted at 36 dB
      - psr_2k, psr_20k
+     - @@R13
    * - R14
      - start-up measured against the wrong node, with fixed VCM and IBIAS
      - minor
      - measured against V(P); VCM and IBIAS ramp with VDD
      - startup bench
+     - @@R14
    * - R15
      - output resistance and current table wrong
      - minor
      - corrected sums
      - idd_2k, idd_20k
+     - @@R15
    * - S1
      - VCM arrives after VDD and IBIAS; with an X-to-Y offset of 10 mV the Z current could
        hold VOUT at a rail
@@ -101,19 +119,118 @@ fix and the test or run that covers it. Present results are in the project's rev
      - none needed: simulated with VCM 5 ms late and ±15 mV planted at XF, VOUT returns to
        within 18 mV of VLP at every corner
      - rows late_vcm_2k, late_vcm_20k (late bench)
+     - @@S1
    * - S2
      - binding rows would be judged on the schematic core only, so a margin lost to layout
        wiring would pass
      - serious
-     - a kind-analog configuration for lub_ccii runs the binding rows but the offset on the
-       extracted core, with the same locked limits; it comes with the layout
-     - signoff/pending (lub_ccii-analog)
+     - lub_ccii is drawn (layout/core.py); signoff/lubfilter.toml and signoff/crossings.toml
+       list it with its layout, so every row runs on its extraction, and
+       signoff/lub_ccii.toml (kind analog) judges DRC, LVS and the loop margin on it
+     - signoff/lub_ccii.toml; the netlist column of the README's results
+     - @@S2
 
-2. Changes since the review
+2. Findings on the first cut
+============================
+
+The landed first cut was reviewed with a whole sign-off run and scratch runs of single
+benches. Each finding is kept below with its failing case, the fix, the run that shows it
+and its present result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 24 18 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - shown by
+     - present result
+   * - F1
+     - start-up judged against zero offset: a sample settling flat at 14.5 mV was refused
+     - serious
+     - start-up runs to V(X) − V(P) within 5 mV of its own settled value and I(VDD) within
+       10 % of idle (design note 12)
+     - rows startup_2k, startup_20k; startup_mc_2k, startup_mc_20k (30 samples at tt);
+       test cases startup_offset and startup_wandering
+     - @@F1
+   * - F2
+     - no headroom at ss_0C_0v54 in the 20 kHz range: the gate-line sink in triode, the
+       tail's and M1's VSD down to 75 mV over 300 mVpp; THD 0.83 %
+     - serious
+     - @@F2fix
+     - thd_20k at ss_0C_0v54; the follower's operating point at every corner
+     - @@F2
+   * - F3
+     - noise twin (0 V source, linear resistor, CCCS) inside the product cell lub_rc
+     - serious
+     - the twin is a bench-side include, benches/noise_twin.inc, reaching the resistor's
+       inner nodes by hierarchical name (design note 6)
+     - noise_2k, noise_20k; no V, R, F or B element in cells/
+     - met: 150.97 and 281.95 µVrms at ff before and after the move (schematic); cells/
+       holds kit devices only
+   * - F4
+     - PBIAS diode in triode at ff_70C_0v66: follower tail 2.2 times its ratio, I(VDD)
+       120.4 nA at ff in the 2 kHz range, 77.6 nA at tt (3 % margin)
+     - serious
+     - @@F4fix
+     - rows idd_2k, idd_20k (tt), idd_2k_corners, idd_20k_corners (every corner); the idd
+       bench prints the bias block's and the core's current apart
+     - @@F4
+   * - F5
+     - the input pair's wells carried no capacitance to substrate, about 50 fF on X
+     - serious
+     - the core is drawn with each pair half in its own n-well, and the extraction carries
+       the wells' capacitance; the estimated wire and well capacitors left the cells
+     - ccii_pm (signoff/lub_ccii.toml), pm_2k, pm_20k on the extracted core
+     - @@F5
+   * - F6
+     - the loop bench's fixture conveyor hung on the device's own bias lines
+     - serious
+     - the fixture has its own lub_bias, supply and IBIAS (design note 14)
+     - pm_2k, pm_20k unchanged within a degree
+     - met: 71.220 to 71.222 degrees at tt (2 kHz), 55.013 to 55.008 at ff (20 kHz),
+       schematic
+   * - F7
+     - stale documents: design notes 1 and 4, pending reasons, the datasheet's loop gain,
+       the follower's replica comment
+     - minor
+     - brought to the runs
+     - the documents
+     - @@F7
+   * - F8
+     - the pair's source-body junction sits 0.18 V forward at ff 70 C, 0.57 nA at the
+       −150 mV signal peak; the vertical PNP is not modelled
+     - minor (watch item)
+     - none: a watch item for THD at ff
+     - thd_2k, thd_20k at ff_70C_0v66
+     - @@F8
+   * - F9
+     - offset mean +3.3 to +3.8 mV over the 30 samples: a systematic part
+     - minor
+     - @@F9fix
+     - rows offset_mean_2k, offset_mean_20k (mean of the 30 samples, ±2 mV)
+     - @@F9
+   * - F10
+     - Q from the −3 dB bandwidth 1.05 to 1.33 against Q = 1
+     - minor
+     - @@F10fix
+     - rows q_2k, q_20k (0.85 to 1.2 at every corner)
+     - @@F10
+   * - F11
+     - `make sim RANGE=slow CORNER=ss_0C_0v54` exited 2 at every corner and range
+     - serious
+     - make sim prints the chosen range's rows only and exits 0 when they hold (design
+       note 13)
+     - `make sim` at each corner and range, exit status
+     - @@F11
+
+3. Changes since the review
 ===========================
 
-Three changes were made while building the first cut and have not been through an
-independent review yet:
+These changes were made after the reviews and have not been through an independent
+review yet:
 
 - R1 and R2 are about 2.1 MOhm and the capacitors twice the plan's, so that the follower loop
   keeps its margin with the bulk-driven pair's body capacitance at X (design note 1).
@@ -122,3 +239,8 @@ independent review yet:
 - R1 and R2 are each a series composite of res_xhigh_po and res_high_po (17 : 83) whose
   temperature coefficients cancel, which brings the band-pass centre inside its window at
   ss and ff (design note 10). High_po's voltage coefficient is not modelled by the kit.
+- The conveyor core is drawn as one cell (layout/core.py): the input pair as an ABBA common
+  centroid with each half in its own n-well inside its own n-tap ring and the group in a
+  p-tap guard ring, the loads interdigitated, each X-stage half interleaved with its Z copy.
+  The cells lost their estimated wire and well capacitors, which the extraction now gives.
+- The operating-point benches set .nodeset on P, X and VOUT at VDD/2 (design note 15).
