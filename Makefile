@@ -26,13 +26,14 @@ tables: $(STAMP)
 		{ echo "tables: no sky130A kit under PDK_ROOT=\"$(PDK_ROOT)\"" >&2; exit 1; }
 	$(PYTHON) tools/tables.py
 
-# ---- transistor benches of one range at one corner
-sim: $(STAMP)
+# ---- transistor benches of one range at one corner, on the drawn core
+sim: $(STAMP) layout
 	$(PYTHON) tools/sim.py $(RANGE) $(CORNER)
 
-# ---- measurement tests, then sign-off of every configuration, then what is open
+# ---- measurement tests, the drawn core, sign-off of every configuration, what is open
 test: $(STAMP)
 	$(PYTHON) -m pytest tests -q
+	$(MAKE) --no-print-directory layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
