@@ -60,8 +60,29 @@ layout-png: layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/layout_png.py build/gds/lub_ccii.gds doc/plots/layout.png
 
+# ---- the drawn core extracted by signoff (build/extracted/lub_ccii.spice), and the
+# band-pass filter run on that extraction at CORNER in both ranges. signoff sim builds
+# its own extraction of the listed layout: it must equal the one written here, and its
+# closing line must not name lub_ccii among the schematics. Its exit status is not
+# used: a run in one range misses the other range's rows.
+pex: layout
+	signoff extract signoff/lub_ccii.toml lub_ccii
+	@mkdir -p build/pex; status=0; \
+	for rng in 0 1; do \
+		out=build/pex/bp_rng$$rng; \
+		OMP_NUM_THREADS=1 signoff sim signoff/lubfilter.toml bp --corner $(CORNER) \
+			--at rng=$$rng --out $$out > $$out.log 2>&1; \
+		if ! grep -q "^bp $(CORNER) rng=$$rng" $$out.log; then \
+			cat $$out.log >&2; echo "pex: no bp figures in range $$rng" >&2; status=1; continue; fi; \
+		if grep "^Not a sign-off" $$out.log | grep -q "lub_ccii"; then \
+			echo "pex: lub_ccii was simulated as its schematic" >&2; status=1; fi; \
+		if ! cmp -s $$out/netlists/lub_ccii.spice build/extracted/lub_ccii.spice; then \
+			echo "pex: the run's core netlist is not build/extracted/lub_ccii.spice" >&2; status=1; fi; \
+		echo "extracted core, range $$rng: $$(grep "^bp $(CORNER) rng=$$rng" $$out.log)"; \
+	done; exit $$status
+
 # ---- views not built yet
-pex model sweeps:
+model sweeps:
 	@echo "$@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:
