@@ -1,41 +1,71 @@
 * ----------------------------------------------------------------------------
 * lub_xstage.spice  class-AB push-pull X stage
 * ----------------------------------------------------------------------------
-* MN is driven from H directly (GN = H, joined in lub_ccii). MP is driven through
-* a replica: I(MPD) = I_A + I_MIN - I(MN)/4 and MP copies MPD, so MP falls as MN
-* rises. I_Q comes from the fixed lines: 17 nA at tt, 13 nA at ss, 27 nA at ff in
-* both ranges (operating point); the sink current is unbounded.
+* MN is driven from H directly (GN = H, joined in lub_ccii). MP is driven through a
+* replica MNR: I(MPD) = I_A + I_MIN - I(MNR), and MP is four times MPD, so MP falls
+* as MN rises. MNR is 1/4 of MN in the 2 kHz range and 1/8 in the 20 kHz range, so
+* I_Q = 4 (I_A + I_MIN) / (1 + 4 I(MNR)/I(MN)) is 17 and 23 nA at tt (13.5 and 17 at
+* ss 0C, 26 and 35 at ff 70C, extracted core), and the PMOS path carries half of the
+* stage's transconductance in the slow range but a third in the fast range, where its
+* two mirror poles would cost the loop its margin at ff 70C. Each mirror is made of
+* repeated fingers of one size: this kit bins its models by finger width, and a
+* 1.25 um diode against 2.5 um output fingers had copied 2.5 times, not 4.
 .subckt lub_xstage VDD VSS H X GP GN NBIASQ PBIASQ SLOW
 
-* output pair
-* MN = MNA + MNB: W/L 583 in the 2 kHz range, 58 in the 20 kHz range, so that its
-* density at I_Q equals the follower load's (W/L 160 at 5 or 50 nA) in both ranges:
-* H sits at the load diode's level (0.18 and 0.26 V at tt) and the pair's drains match.
-* Weak inversion (gm/ID 27 /V), so gm does not change with the width; L = 0.35 keeps
-* the gate capacitance at H low enough for 55 degrees of loop margin at ff
-XMNA   X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20.4 l=0.35 ad=5.916 as=5.916 pd=41.38 ps=41.38
-XMNB   XB GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=183.6 l=0.35 ad=53.24 as=53.24 pd=367.8 ps=367.8
+* output NMOS
+* MN = MNA + MNB, W/L 622 in the 2 kHz range and 97 in the 20 kHz range: its density
+* at I_Q is the follower load's, so H sits 2 to 11 mV above the load diode D2 at every
+* corner and range (extracted core) and the pair's drains match. L = 0.35 keeps the
+* gate capacitance at H low. MNA: eight fingers of 4.25 um, the unit of its Z copy and
+* of the replica's fixed part
+XMNA1   X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+XMNA2   X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+XMNA3   X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+XMNA4   X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+XMNA5   X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+XMNA6   X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+XMNA7   X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+XMNA8   X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+* MNB: sixteen fingers of 11.475 um, switched in for the 2 kHz range
+XMNB    XB GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=183.6 l=0.35 ad=53.24 as=53.24 pd=367.8 ps=367.8
 * drain switch, on in the 2 kHz range: the idle fingers' drains leave X in the fast range
-XMSN   X SLOW XB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* W/L 5 keeps |VGS| above 0.1 V at ff 70C (lvt PMOS: 0.09 V at 5 nA per W/L);
-* at ss 0C GP sits 0.12 V above VSS, enough for MNS
-XMP    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMSN    X SLOW XB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* output PMOS
+* eight fingers of 0.5/1, W/L 4. At ss 0C GP sits 0.12 V above VSS, enough for MNS
+* and MMIN; at ff 70C the diode MPD is at |VGS| = 0.07 V, in light triode, and MP
+* copies it 5.8 times instead of 4. Small gates keep the pole at GP fast.
+XMP1    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP2    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP3    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP4    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP5    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP6    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP7    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP8    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * NMOS replica
-* 1/4 of MN, switched alike
-XMNRA  K H VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.1 l=0.35 ad=1.479 as=1.479 pd=10.78 ps=10.78
-XMNRB  KB H VSS VSS sky130_fd_pr__nfet_01v8_lvt w=45.9 l=0.35 ad=13.31 as=13.31 pd=92.38 ps=92.38
-XMSR   K SLOW KB VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-* fixed current I_A: 8x the PBIASQ diode (w=4 l=4), 20 nA nominal
-XMA    K PBIASQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* I_A - I(MN)/4 to the PMOS side, 1:1; L = 1 for matching, gm/ID 27 /V
-XMND   K K VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNS   GP K VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* minimum current: 0.2x the NBIASQ diode (w=8 l=4), 0.5 nA, so MP never turns fully off
-XMMIN  GP NBIASQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=4 ad=0.46 as=0.46 pd=3.78 ps=3.78
+* 1/8 of MNA (one finger) and, switched in for the 2 kHz range, 50.15 um more, so that
+* the whole replica is 1/4 of MN in that range
+XMNRA1  K H VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+XMNRB   KB H VSS VSS sky130_fd_pr__nfet_01v8_lvt w=50.15 l=0.35 ad=14.54 as=14.54 pd=100.9 ps=100.9
+XMSR    K SLOW KB VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* fixed current I_A: three units of the PBIASQ diode (w=2 l=4), 7.5 nA
+XMA1    K PBIASQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA2    K PBIASQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA3    K PBIASQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* I_A - I(MNR) to the PMOS side, 1:1: two fingers of 0.6/1 each, K at 0.30 V (tt),
+* 0.36 V (ss), 0.22 V (ff). The small gates keep the pole at K fast.
+XMND    K K VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMNS    GP K VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* minimum current: two units of the NBIASQ diode (w=1.6 l=4), 1 nA, so MP never turns
+* fully off
+XMMIN1  GP NBIASQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMMIN2  GP NBIASQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * PMOS diode
-* 1/4 of MP by size; its smaller |VDS| makes the copy about 1.6x at tt
-XMPD   GP GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* two fingers of MP's size: MP copies it four times
+XMPD1   GP GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD2   GP GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends lub_xstage

@@ -80,26 +80,34 @@ def alternate(first, second, pairs):
 
 
 ROWS = [
-    # X-stage PMOS halves with their Z copies, diode, I_A source
+    # X-stage PMOS halves with their Z copies, one finger size, the diode at the
+    # end beside the gate riser; I_A source. The wiring on GP and K sets the
+    # PMOS path's poles: about 3 degrees of loop margin at ff in the 20 kHz range.
     {"name": "pout", "well": "row", "islands": [
-        {"fingers": ["XMP", "XMPZ", "XMPZ", "XMP"]},
-        {"fingers": ["XMPD"]},
-        {"fingers": ["XMA"] * 4},
+        {"fingers": ["XMPZ1", "XMP1", "XMP2", "XMPZ2", "XMPZ3", "XMP3", "XMP4",
+                     "XMPZ4", "XMPZ5", "XMP5", "XMP6", "XMPZ6", "XMPZ7", "XMP7",
+                     "XMP8", "XMPD1", "XMPD2"]},
+        {"fingers": ["XMA1", "XMA2", "XMA3"]},
     ]},
-    # range switches beside their Z copies, replica mirror, minimum current
+    # range switches; then the PMOS path's NMOS side under the PMOS diode:
+    # minimum current, K mirror, replica (fixed and switched parts)
     {"name": "switch", "islands": [
         {"fingers": ["XMSN"] * 2},
         {"fingers": ["XMSZ"] * 2},
-        {"fingers": ["XMSR"]},
+        {"fingers": ["XMMIN1", "XMMIN2"]},
         {"fingers": ["XMND", "XMNS", "XMNS", "XMND"]},
-        {"fingers": ["XMMIN"]},
+        {"fingers": ["XMNRA1"]},
+        {"fingers": ["XMSR"]},
+        {"fingers": ["XMNRB"] * 5},
     ]},
-    # X-stage NMOS halves interleaved with their Z copies; NMOS replica
+    # X-stage NMOS halves interleaved with their Z copies (7 to 8), the fixed
+    # and the switched part apart: two finger sizes
     {"name": "nout", "islands": [
-        {"fingers": ["*"] + alternate("XMNB", "XMNZB", 4)
-         + ["XMNB", "XMNB", "XMNA", "XMNA", "XMNZA", "XMNZA", "XMNZB", "XMNZB"]
-         + alternate("XMNB", "XMNZB", 4) + ["*"]},
-        {"fingers": ["XMNRA"] + ["XMNRB"] * 9},
+        {"fingers": ["*", "XMNA1", "XMNA2", "XMNZA1", "XMNZA2", "XMNA3", "XMNA4",
+                     "XMNZA3", "XMNZA4", "XMNA5", "XMNA6", "XMNZA5", "XMNZA6",
+                     "XMNA7", "XMNA8", "XMNZA7"]},
+        {"fingers": ["*"] + alternate("XMNB", "XMNZB", 4) + ["XMNB", "XMNB"]
+         + alternate("XMNZB", "XMNB", 3) + ["*"]},
     ]},
     # follower loads, ABBA by two-finger units; gate-line sink
     {"name": "load", "islands": [
