@@ -7,8 +7,9 @@
 .subckt lub_follower VDD VSS Y XF H NBIAS PBIAS
 
 * tail
-* 4x the PBIAS diode (w=32 l=2): 10 / 100 nA; |VDS| 0.11 V at ss 0C 0.54 V, 4.6 UT
-XMT    S PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.1 as=37.1 pd=256.6 ps=256.6
+* W/L 16 against the PBIAS transistor's 3 (w=12 l=4, held saturated): 11.0 / 10.8 / 11.7 nA
+* and 115 / 105 / 119 nA at tt / ss / ff, within 19 % of 10 and 100 nA
+XMT    S PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=129.16 ps=129.16
 
 * bulk-driven pair
 * W/L 18 keeps |VGS| at 50 nA, ss 0C, low enough for VG to stay above VSS and high
