@@ -4,30 +4,48 @@
 * Signal on M1's body (Y), feedback on M2's body (XF); gates on a common line
 * VG. H is the high-impedance output at M1's drain. Tail 10 nA (2 kHz range)
 * or 100 nA (20 kHz range) from PBIAS.
+* Offset: a Vth step of M1 or M2 reaches the input times gm/gmb (2.9 to 3.0), one
+* of M3 or M4 times gm_load/gmb (3.4 to 4.1), fitted on the extraction at tt; the
+* kit's sigma_Vth is 10.89 mV um (lvt PMOS) and 5.456 mV um (lvt NMOS) over
+* sqrt(W L). Every um^2 of pair or load area costs about 0.08 degrees of loop margin
+* at ff 70C in the 20 kHz range (M2's body on XF, the mirror pole at D2): design notes.
+* Fingers of M1, M2 stay at or above 7 um: the kit's lvt PMOS bin below 7 um has a
+* |Vth| about 30 mV lower, which drops S at ss and doubles THD there.
 .subckt lub_follower VDD VSS Y XF H NBIAS PBIAS
 
 * tail
-* 4x the PBIAS diode (w=32 l=2): 10 / 100 nA; |VDS| 0.11 V at ss 0C 0.54 V, 4.6 UT
+* 4x the PBIAS diode (w=32 l=2): 10 / 100 nA. Least |VDS| over a 300 mVpp input
+* (thd bench): 82 mV tt 2 kHz range, 70 mV ss 0C 20 kHz range, 106 mV ff 70C
+* 2 kHz range (3.2, 3.0 and 3.6 UT)
 XMT    S PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.1 as=37.1 pd=256.6 ps=256.6
 
 * bulk-driven pair
-* W/L 18 keeps |VGS| at 50 nA, ss 0C, low enough for VG to stay above VSS and high
-* enough to hold S 0.12 V above the loads; 60 um^2 each balances offset against the
-* body's depletion capacitance, which loads X through XF. gmb/gm 0.28 (gmb/ID 5.7 /V)
+* W/L 18: at ss 0C in the 20 kHz range VG sits on its floor (40 mV) and S is VG plus
+* the pair's |VGS|, so W/L alone places S; 18 shares the 0.54 V between the tail
+* (70 mV least) and M1 (72 mV least, S - H), THD 0.62 %. 59 um^2 each: the body's
+* depletion capacitance loads X through XF, and loop margin at ff 70C, 20 kHz
+* range, is 53.7 degrees; 72 um^2 (with 64 um^2 loads) gave 50.4 (design notes)
 XM1    H VG S Y sky130_fd_pr__pfet_01v8_lvt w=33 l=1.8 ad=9.57 as=9.57 pd=66.58 ps=66.58
 XM2    D2 VG S XF sky130_fd_pr__pfet_01v8_lvt w=33 l=1.8 ad=9.57 as=9.57 pd=66.58 ps=66.58
 
 * mirror load
-* W/L 160 holds VGS at 0.31 V at 50 nA, ss 0C, 0.12 V below the common source;
-* short L keeps the mirror pole (gm/C) above 4x the loop's unity-gain frequency
-XM3    D2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XM4    H D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* W/L 64 puts D2 on H's level at tt in both ranges (H is set by the X stage's MN):
+* systematic offset 0.70 / 0.32 mV (2 kHz / 20 kHz range, extraction, no
+* mismatch), where W/L 160 at L 0.5 gave 3.1 / 2.6 mV. L 0.79 halves the drain
+* conductance of L 0.5, so H - D2 moves the offset less. 40 um^2 as before: more area
+* lowers the mirror pole (gm/C, fixed gm in weak inversion) and the loop margin
+* (64 um^2 cost 1.7 degrees at ff 70C, 20 kHz range)
+XM3    D2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=50.4 l=0.79 ad=7.56 as=7.56 pd=51.6 ps=51.6
+XM4    H D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=50.4 l=0.79 ad=7.56 as=7.56 pd=51.6 ps=51.6
 
 * gate line replica
-* diode at 40x the pair's density: S sits n*UT*ln(40) plus the body effect below VDD
-* (0.12 V at tt, 0.11 V at ss, 0.15 V at ff), so the tail keeps its headroom at ss
-XMR    VG VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 ad=0.44 as=0.44 pd=3.58 ps=3.58
-* half the NBIAS diode (w=8 l=4): 1.25 / 12.5 nA
-XMRS   VG NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* diode at 12x the pair's density (0.625 / 6.25 nA in W/L 0.19), the density and
+* kit bin of the former w=1.5 l=4 at twice the current: S sits 0.12 V below VDD at
+* tt, 0.15 V at ff (rest). Half the current leaves VG floating above the loop's
+* crossing (the pair's gate-body capacitance bootstraps), +0.6 degrees at ff 70C,
+* 20 kHz range, and lifts VG's floor at ss 0C, 20 kHz range, 4 mV (THD 0.70 -> 0.62 %)
+XMR    VG VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=5.33 ad=0.34 as=0.34 pd=2.68 ps=2.68
+* a quarter of the NBIAS diode (w=8 l=4): 0.625 / 6.25 nA
+XMRS   VG NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.68 as=0.68 pd=4.68 ps=4.68
 
 .ends lub_follower

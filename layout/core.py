@@ -101,10 +101,10 @@ ROWS = [
          + alternate("XMNB", "XMNZB", 4) + ["*"]},
         {"fingers": ["XMNRA"] + ["XMNRB"] * 9},
     ]},
-    # follower loads, ABBA by two-finger units; gate-line sink
+    # follower loads, ABBA by two-finger units (12.6 um fingers, in the kit's W >= 7 um
+    # bin like the schematic's single device); gate-line sink
     {"name": "load", "islands": [
-        {"fingers": ["*"] + alternate("XM4", "XM3", 1) + alternate("XM3", "XM4", 1)
-         + alternate("XM4", "XM3", 1) + alternate("XM3", "XM4", 1) + ["*"]},
+        {"fingers": ["*"] + alternate("XM4", "XM3", 1) + alternate("XM3", "XM4", 1) + ["*"]},
         {"fingers": ["XMRS"]},
     ]},
     # input pair, ABBA by halves, each half in its own n-well. The four
