@@ -4,8 +4,8 @@
 * Signal on M1's body (Y), feedback on M2's body (XF); gates on a common line
 * VG. H is the high-impedance output at M1's drain. Tail 10 nA (2 kHz range)
 * or 100 nA (20 kHz range) from PBIAS.
-* Offset: a Vth step of M1 or M2 reaches the input times gm/gmb (2.9 to 3.0), one
-* of M3 or M4 times gm_load/gmb (3.4 to 4.1), fitted on the extraction at tt; the
+* Offset: a Vth step of M1 or M2 reaches the input times gm/gmb (2.7 to 3.0), one
+* of M3 or M4 times gm_load/gmb (3.3 to 4.1), fitted on mismatch runs at tt; the
 * kit's sigma_Vth is 10.89 mV um (lvt PMOS) and 5.456 mV um (lvt NMOS) over
 * sqrt(W L). Every um^2 of pair or load area costs about 0.08 degrees of loop margin
 * at ff 70C in the 20 kHz range (M2's body on XF, the mirror pole at D2): design notes.
@@ -42,7 +42,7 @@ XM4    H D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=50.4 l=0.79 ad=7.56 as=7.56 pd
 * diode at 12x the pair's density (0.625 / 6.25 nA in W/L 0.19), the density and
 * kit bin of the former w=1.5 l=4 at twice the current: S sits 0.12 V below VDD at
 * tt, 0.15 V at ff (rest). Half the current leaves VG floating above the loop's
-* crossing (the pair's gate-body capacitance bootstraps), +0.6 degrees at ff 70C,
+* crossing (the pair's gate-body capacitance bootstraps), +1.1 degrees at ff 70C,
 * 20 kHz range, and lifts VG's floor at ss 0C, 20 kHz range, 4 mV (THD 0.70 -> 0.62 %)
 XMR    VG VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=5.33 ad=0.34 as=0.34 pd=2.68 ps=2.68
 * a quarter of the NBIAS diode (w=8 l=4): 0.625 / 6.25 nA
