@@ -29,8 +29,11 @@ Cload   vout 0 100f
 
 .control
 set num_threads=1
-* only the nodes the figures and guards use
+* only the nodes the figures and guards use. The follower's inner nets carry the names
+* of the extracted core, where Magic flattens xf/s to xf_s: with --schematic they are absent
+* and the headroom figures are refused
 save v(vdd) v(range) v(vout) v(xdut.p) v(xdut.x) i(vvdd) v(vin) v(xdut.xr.plate_p) v(xdut.xr.plate_n)
++ v(xdut.xc.xf_s) v(xdut.xc.xf_vg) v(xdut.xc.xf_d2) v(xdut.xc.h)
 op
 let fnom = 2000 + 18000*(v(range) gt v(vdd)/2)
 let period = 10/fnom
@@ -48,6 +51,11 @@ let idd = -i(vvdd)
 let vrange = v(range)
 let vplate_p = v(xdut.xr.plate_p)
 let vplate_n = v(xdut.xr.plate_n)
-write thd.raw v(vout) v(vin) vplate_p vplate_n vdd vrange vp vx vn idd
+* the follower's nodes, for each device's |VDS| over the swing
+let vs = v(xdut.xc.xf_s)
+let vg = v(xdut.xc.xf_vg)
+let vd2 = v(xdut.xc.xf_d2)
+let vh = v(xdut.xc.h)
+write thd.raw v(vout) v(vin) vplate_p vplate_n vdd vrange vp vx vn idd vs vg vd2 vh
 .endc
 .end

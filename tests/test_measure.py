@@ -45,6 +45,9 @@ class Result:
 
 
 def run(bench, case, environment=None, arguments=None):
+    if environment is None:
+        # signoff sets the run's temperature for the post script
+        environment = dict(os.environ, SIGNOFF_TEMP="27")
     if arguments is None:
         arguments = [bench, "--dir", os.path.join(CASES, case)]
     process = subprocess.run([sys.executable, MEASURE] + arguments, cwd=ROOT,
@@ -221,6 +224,29 @@ def test_plate_minimum_in_both_orders():
     # a 5 mV dip of both plates before the window must not count
     assert figures("thd", "thd_plate_p")["plate_min_v"] == pytest.approx(0.04, abs=1e-12)
     assert figures("thd", "thd_plate_n")["plate_min_v"] == pytest.approx(0.06, abs=1e-12)
+
+
+def test_thd_follower_headroom():
+    # least |VDS| per follower device over the measured periods; the gate-line sink's
+    # 60 mV is the least, 2.32 kT/q at 27 C
+    result = figures("thd", "ng_thd")
+    assert near(result["vds_tail_mv"], 100.0, 0.5)
+    assert near(result["vds_m1_mv"], 220.0, 0.5)
+    assert near(result["vds_m2_mv"], 240.0, 0.5)
+    assert near(result["vds_m3_mv"], 200.0, 0.1)
+    assert near(result["vds_m4_mv"], 180.0, 0.5)
+    assert near(result["vds_mr_mv"], 540.0, 0.1)
+    assert near(result["vds_mrs_mv"], 60.0, 0.1)
+    assert near(result["vds_min_ut"], 0.060 / (8.617333e-5 * 300.15), 0.001)
+    assert near(figures("thd", "thd_h2")["vds_min_ut"], 2.3197, 0.001)
+
+
+def test_thd_follower_headroom_refusals():
+    refused("thd", "thd_no_follower", "thd.raw", "missing follower node vectors")
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_TEMP"}
+    result = run("thd", "thd_h2", environment)
+    assert result.code != 0 and result.figures == {}
+    assert any("SIGNOFF_TEMP" in reason for _, reason in result.failures), result.lines
 
 
 def test_thd_fundamental_window():

@@ -326,8 +326,43 @@ def bench_thd(run, bench):
         values = plot.vector(vector)
         edge = float(np.interp(start, time, values))
         plate = min(plate, edge, float(np.min(values[inside])))
-    return [("thd_pct", 100 * harmonics / fundamental_out), ("fund_db", fund_db),
-            ("vin_vpp", 2 * fundamental_in), ("plate_min_v", plate)], rng
+    result = [("thd_pct", 100 * harmonics / fundamental_out), ("fund_db", fund_db),
+              ("vin_vpp", 2 * fundamental_in), ("plate_min_v", plate)]
+    if bench == "thd":
+        result += follower_headroom(run, name, plot, inside)
+    return result, rng
+
+
+# follower devices and their |VDS| from the saved nodes: source S, gate line VG,
+# mirror node D2, output H
+FOLLOWER_VDS = (
+    ("tail", lambda v: v["vdd"] - v["vs"]),
+    ("m1", lambda v: v["vs"] - v["vh"]),
+    ("m2", lambda v: v["vs"] - v["vd2"]),
+    ("m3", lambda v: v["vd2"]),
+    ("m4", lambda v: v["vh"]),
+    ("mr", lambda v: v["vdd"] - v["vg"]),
+    ("mrs", lambda v: v["vg"]),
+)
+BOLTZMANN_OVER_Q = 8.617333e-5     # V/K
+
+
+def follower_headroom(run, name, plot, inside):
+    """Least |VDS| of each follower device over the measured periods, in mV, and the
+    least of them in units of kT/q at the run's temperature (SIGNOFF_TEMP)."""
+    vectors = {key: plot.vector(key) for key in ("vdd", "vs", "vg", "vd2", "vh")
+               if plot.find(key) is not None}
+    if len(vectors) < 5:
+        raise Refusal(run.path(name), "missing follower node vectors (vs, vg, vd2, vh)")
+    least = {device: float(np.min(vds(vectors)[inside])) for device, vds in FOLLOWER_VDS}
+    figures = [("vds_%s_mv" % device, value * 1e3) for device, value in least.items()]
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if temperature is None:
+        raise Refusal(run.path(name), "SIGNOFF_TEMP is not set: no thermal voltage for the "
+                      "follower's headroom")
+    thermal = BOLTZMANN_OVER_Q * (float(temperature) + 273.15)
+    figures.append(("vds_min_ut", min(least.values()) / thermal))
+    return figures
 
 
 def bench_idd(run):

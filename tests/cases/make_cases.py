@@ -162,7 +162,7 @@ def run_decks():
 
 def make_thd(name, bench="thd", rng=0, amplitude=0.15, gain=0.95, harmonic=2,
              level=0.01, periods=9, per_period=120, plate_p=0.04, plate_n=0.07,
-             vin_tone=True):
+             vin_tone=True, follower=True):
     """Tone at f_nom/10 with one harmonic; a 10% third harmonic that has died out before
     the last half of the record must not count."""
     path = folder(name)
@@ -184,6 +184,10 @@ def make_thd(name, bench="thd", rng=0, amplitude=0.15, gain=0.95, harmonic=2,
     vplate_n[early_dip] = 0.005
     columns = [("time", time), ("vout", vout), ("vin", vin), ("vplate_p", vplate_p),
                ("vplate_n", vplate_n)] + common_tran(time, rng)
+    if bench == "thd" and follower:
+        # follower nodes as in the ngspice case: least |VDS| 60 mV, on the gate-line sink
+        columns += [("vs", 0.47 + 0.03 * np.sin(phase)), ("vh", 0.2 - 0.02 * np.sin(phase)),
+                    ("vd2", 0.2 + 0 * time), ("vg", 0.06 + 0 * time)]
     write_raw(os.path.join(path, bench + ".raw"), [("Transient Analysis", columns, False)])
 
 
@@ -407,6 +411,7 @@ def main():
     make_thd("thd_gain_inside", per_period=40, gain=0.9)
     make_thd("thd_no_vin", per_period=40, vin_tone=False)
     make_thd("thd_short", per_period=40, periods=7.9)
+    make_thd("thd_no_follower", per_period=40, follower=False)
     make_psr()
     make_psrdiv()
     make_noise()

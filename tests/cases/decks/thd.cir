@@ -11,6 +11,12 @@ bvout out 0 v = 0.3 + {gain*amp}*(sin(2*pi*{fs}*time) + 0.01*cos(4*pi*{fs}*time 
 * plates: P dips lower, 40 mV at the trough
 bplp plp 0 v = 0.2 + 0.16*sin(2*pi*{fs}*time)
 bpln pln 0 v = 0.25 + 0.1*sin(2*pi*{fs}*time)
+* follower nodes: S follows the input by 0.2 V/V, H against it; the gate-line sink
+* holds the least |VDS|, 60 mV
+bvs s 0 v = 0.47 + 0.03*sin(2*pi*{fs}*time)
+bvh h 0 v = 0.2 - 0.02*sin(2*pi*{fs}*time)
+bvd2 d2 0 v = 0.2
+bvg g 0 v = 0.06
 .control
 set num_threads=1
 * 9 periods of 5 ms; the last half holds 4 whole periods
@@ -20,6 +26,10 @@ let vout = v(out)
 let vin = v(in)
 let vplate_p = v(plp)
 let vplate_n = v(pln)
-write thd.raw vout vin vplate_p vplate_n vdd vrange vp vx vn idd
+let vs = v(s)
+let vh = v(h)
+let vd2 = v(d2)
+let vg = v(g)
+write thd.raw vout vin vplate_p vplate_n vdd vrange vp vx vn idd vs vh vd2 vg
 .endc
 .end
