@@ -181,6 +181,72 @@ VOUT at VDD/2, a guide for Newton's first step that does not hold the nodes. The
 band-pass centre is then 15.53 kHz and the loop margin 57.9 degrees; at tt the figures did
 not move (bp 1924.3 Hz, Q 1.148).
 
+## 16. More supply current on the drawn core
+
+On the extracted core, idd_2k at tt was 86.2 nA against 77.6 nA on the schematic (core
+77.1 against 68.4 nA, run of 2026-12-24). The layout had split XMP into two fingers of
+2.5 um against a single 1.25 um diode XMPD, and this kit bins its models by finger width:
+the diode's threshold was 46 mV lower (|Vth| 0.398 V against 0.444 V), so MP copied it 2.5
+times instead of 4, and I_Q rose from 17 to 22 nA in the X stage and its Z copy. The same
+binning made I_A 13.5 nA instead of 17.7 and the PBIAS sinks 29.7 nA instead of 25. Fix:
+every mirror is built from one unit device repeated, written finger by finger in the
+schematic wherever the total width would fall in another bin. idd_2k at tt is now 67.1 nA
+on the extraction.
+
+## 17. PBIAS diode in triode at ff (finding F4)
+
+At ff 70 C a saturated lvt PMOS of W/L 64 passes 13 nA with VSG = 0, so no gate voltage
+could hold the old tail at 10 nA, and the plain PBIAS diode sat at |VDS| = 0.02 V. Fix: the
+tail is W/L 16 (w=64 l=4) and the PBIAS transistor W/L 3; it is no longer diode-connected,
+but held saturated by a common-gate NMOS on NBIASQ that sets its drain near 0.1 V (|VDS|
+0.44 to 0.55 V). The tail lands at 10.8 to 11.7 nA and 105 to 119 nA over the corners,
+within 19 % of its ratio, and I(VDD) in the 2 kHz range is 85.1 nA at ff.
+
+## 18. Offset sigma over 6 mV on the drawn core
+
+The first run on the extracted core gave 8.12 and 8.94 mV of X-to-Y offset sigma over the
+30 fixed-seed samples at tt, where the schematic gave 4.64 and 5.20 mV. The drawing was not
+the cause: over seeds 31 to 130 the same core gives 6.7 mV on the schematic and 7.4 mV on
+the extraction. The first 30 seeds drew low on the schematic, and any change of the netlist
+hands each seed's draws to other devices, so the 30-sample figure moves by about ±13 % with
+no physical change. A threshold step of M1 or M2 reaches the input times gm/gmb (2.7 to
+3.0), one of M3 or M4 times gm_load/gmb (3.3 to 4.1), and each um² of pair or load area
+costs about 0.08 degrees of loop margin at ff in the 20 kHz range (M2's body on XF, the
+mirror pole at D2). Fix, in part: loads at W/L 64, L = 0.79 um (same area) put D2 on H's
+level and halve the drain conductance, which removed most of the systematic offset
+(finding F9: 3.1 and 2.6 mV with no mismatch before, 0.7 and 0.3 mV after).
+
+## 19. The follower's headroom at 0.54 V (finding F2)
+
+Every follower device should keep |VDS| of at least 4 kT/q over the 300 mVpp swing. At
+ss 0 C in the 20 kHz range S follows the input by 0.22 V/V (67 mV over the swing) and H
+tops out at 0.33 V; the gate line VG sits on its floor with its sink in triode (30 mV), and
+the tail and M1 keep 76 and 77 mV against 94. Three attempts did not close it: a denser
+gate-line replica gives the tail room at tt and ff but pulls VG's floor down at ss (THD
+0.95 % there); a replica whose well is on Y would let VG follow the input, but its source
+junction is forward-biased by 0.48 V at ff 70 C; pair fingers under 7 um (a bin with |Vth|
+30 mV lower) or a W/L 120 pair lower S by 17 to 50 mV and starve M1 (THD 1.67 %, band-pass
+centre 11.7 kHz). The supply of 0.54 V would have to carry the tail, the pair, the swing and
+H with 4 kT/q each, which needs H about 45 mV lower (a denser X-stage NMOS and loads) and a
+pair of much higher W/L together. THD there fell from 0.83 to 0.38 % with the new bias and
+X stage; the rows follower_vds_2k and follower_vds_20k stay missed and listed.
+
+## 20. Loop margin under 50 degrees at the crossings
+
+On the drawn core the 20 kHz range gave 48.2 degrees at ss 0 C, 0.54 V with the passives
+low and 49.6 at ff 70 C, 0.66 V with them high. At ss with low passives the loop's gain set
+the crossing: it fell through 1 at 40 to 46 kHz, where C2 and the Z inner loop cost 32 and
+20 degrees. The X stage's gain there is the PMOS side's current times the replica ratio,
+not I_Q. At ff with high passives the crossing reaches 125 kHz and the lag of the X
+stage's PMOS path (nodes K and GP) caps the margin. Fix: the replica is a quarter of MN in
+the 2 kHz range and an eighth in the 20 kHz range. The worst crossing margin is 50.3
+degrees in the 20 kHz range and 66.0 in the 2 kHz range (crossings run of 2026-12-24).
+
+A gate switch that took the idle 2 kHz fingers' gates off H in the 20 kHz range was tried
+first: it raised that margin from 45 to 57 degrees, but its gate on SLOW carries supply
+ripple, and its capacitance coupled it into H: supply rejection at tt in the 2 kHz range
+fell from 42.6 to 32.0 dB. It was removed.
+
 ## Open
 
 - The conveyor's X-port impedance at f_nom is 0.2 R (421 kOhm at tt in the 2 kHz range,
