@@ -9,7 +9,9 @@ Runs every bench of signoff/lubfilter.toml through `signoff sim` at CORNER with 
 that hold at that range and corner. Given --at, signoff sim judges every row that reads a
 bench, the other range's rows and the rows stated at another corner among them, so the
 lines of those rows are left out; the verdicts themselves are signoff's, never recomputed
-here. Exits 1 when a bench fails or a kept binding row is missed.
+here. As with signoff's SIGNOFF OPEN, a missed row that signoff/pending lists is reported
+as open and does not fail the run. Exits 1 when a bench fails or a kept row that is not
+on the pending list is missed.
 """
 
 import os
@@ -47,12 +49,23 @@ def configuration():
     return benches, rows
 
 
+def pending_rows():
+    """Rows of CONFIG that signoff/pending lists as open (lubfilter:spec:ROW)."""
+    rows = set()
+    with open(os.path.join(ROOT, "signoff", "pending")) as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0].startswith("lubfilter:spec:"):
+                rows.add(words[0].split(":", 2)[2])
+    return rows
+
+
 def kept(row, rows, rng, corner):
     _, ranges, corners, _ = rows[row]
     return (ranges is None or rng in ranges) and (corners is None or corner in corners)
 
 
-def run_bench(bench, corner, rng, rows):
+def run_bench(bench, corner, rng, rows, open_rows):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
     if bench not in STEPPED:
         command += ["--at", "rng=%d" % rng]
@@ -68,7 +81,10 @@ def run_bench(bench, corner, rng, rows):
                 failed = True
             elif kept(name, rows, rng, corner):
                 print(line)
-                failed |= verdict == "missed" and not rows[name][3]
+                if verdict == "missed" and name in open_rows:
+                    print("sim: row %s is open on signoff/pending" % name)
+                else:
+                    failed |= verdict == "missed" and not rows[name][3]
             continue
         if line.startswith(bench + " " + corner) and "=" in line:
             figures = True
@@ -95,13 +111,14 @@ def main(arguments):
         print("sim: CORNER must be one of: %s" % " ".join(corners), file=sys.stderr)
         return 2
     rng, corner = RANGES[arguments[0]], arguments[1]
-    failed = [bench for bench in benches if run_bench(bench, corner, rng, rows)]
+    open_rows = pending_rows()
+    failed = [bench for bench in benches if run_bench(bench, corner, rng, rows, open_rows)]
     if failed:
         print("sim: failed or missed at %s, %s range: %s" % (corner, arguments[0],
                                                             " ".join(failed)))
         return 1
-    print("sim: every bench ran and every row of the %s range held at %s"
-          % (arguments[0], corner))
+    print("sim: every bench ran, and every row of the %s range held at %s or is open on "
+          "signoff/pending" % (arguments[0], corner))
     return 0
 
 
