@@ -5,7 +5,7 @@
 * Z = P sits at X's DC, so V_DS matches. With full copies the band-pass Q,
 * 1/(2 - alpha*beta), was 1.03 to 1.23 on the extracted core; at 7/8 it is 0.95 to
 * 1.06 at tt, ss and ff in both ranges.
-.subckt lub_zmirror VDD VSS GP GN Z SLOW
+.subckt lub_zmirror VDD VSS GP GN GI Z SLOW
 
 * copy of MP: seven of its eight fingers
 XMPZ1   Z GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -23,8 +23,9 @@ XMNZA4  Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.23
 XMNZA5  Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
 XMNZA6  Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
 XMNZA7  Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
-* copy of MNB: fourteen of its sixteen fingers, and its range switch
-XMNZB   ZB GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160.65 l=0.35 ad=46.59 as=46.59 pd=321.9 ps=321.9
+* copy of MNB: fourteen of its sixteen fingers, on GI behind the X stage's RZ like
+* MNB, and its range switch
+XMNZB   ZB GI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160.65 l=0.35 ad=46.59 as=46.59 pd=321.9 ps=321.9
 XMSZ    Z SLOW ZB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 .ends lub_zmirror

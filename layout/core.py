@@ -36,6 +36,7 @@ LAYER = {
     "met2":  (69, 20), "via2":  (69, 44), "met3":  (70, 20),
     "nsdm":  (93, 44), "psdm":  (94, 20), "npc":   (95, 20),
     "lvtn":  (125, 44),
+    "polyres": (66, 13), "urpm": (79, 20),
 }
 LABEL = {"met2": (69, 5)}
 
@@ -108,6 +109,10 @@ ROWS = [
                      "XMNA7", "XMNA8", "XMNZA7"]},
         {"fingers": ["*"] + alternate("XMNB", "XMNZB", 4) + ["XMNB", "XMNB"]
          + alternate("XMNZB", "XMNB", 3) + ["*"]},
+    ]},
+    # lead resistor RZ from H to the 2 kHz-only fingers' gates (GI), above the NMOS halves
+    {"name": "rz", "islands": [
+        {"strips": ["XRZ_%d" % k for k in range(1, 33)]},
     ]},
     # follower loads, ABBA by two-finger units (12.6 um fingers, in the kit's W >= 7 um
     # bin like the schematic's single device); gate-line sink
@@ -183,11 +188,17 @@ def devices():
                 continue
             if not name.startswith("X"):
                 raise ValueError(f"{child}: element {element[0]} is not a MOS")
+            if name in found:
+                raise ValueError(f"device name {name} appears twice")
+            if "res_xhigh_po" in element[4]:
+                nets = [actual.get(net, net) for net in element[1:4]]
+                params = dict(item.split("=") for item in element[5:] if "=" in item)
+                found[name] = {"kind": "r", "a": nets[0], "b": nets[1], "sub": nets[2],
+                               "w": value(params["w"]), "l": value(params["l"])}
+                continue
             nets = [actual.get(net, net) for net in element[1:5]]
             params = dict(item.split("=") for item in element[6:] if "=" in item)
             model = element[5]
-            if name in found:
-                raise ValueError(f"device name {name} appears twice")
             found[name] = {
                 "d": nets[0], "g": nets[1], "s": nets[2], "b": nets[3],
                 "kind": "p" if "pfet" in model else "n",
@@ -207,12 +218,14 @@ def on_grid_above(x):
 def finger_widths(table, devs):
     """Finger width of each device: its total width over its finger count."""
     count = {}
+    placed = set()
     for row in table:
         for island in row["islands"]:
-            for name in island["fingers"]:
+            placed.update(island.get("strips", []))
+            for name in island.get("fingers", []):
                 if name != "*":
                     count[name] = count.get(name, 0) + 1
-    missing = set(devs) - set(count)
+    missing = set(devs) - set(count) - placed
     if missing:
         raise ValueError(f"devices not placed: {sorted(missing)}")
     widths = {}
@@ -381,6 +394,74 @@ class Island:
         return risers
 
 
+class Strips:
+    """res_xhigh_po strips side by side, chained in series by li at alternate ends.
+
+    Each strip: poly of width w, its body under the poly-resistor marker for its
+    length l (Magic extracts l as the marker's length), and a 2.2 um contact head at
+    each end (Magic: 2.16 um at least, licon.1c + li.5), with 0.17 um licons. One URPM and
+    one NPC area cover all strips. The two free ends rise on metal 1."""
+
+    HEAD = 2.20         # poly beyond the marker: Magic wants 2.16 of contact head
+    PITCH = 0.90        # poly.9: 0.48 um between resistor poly
+    EDGE = 0.60         # URPM/NPC margin to the island box
+
+    def __init__(self, names, devs):
+        self.names = names
+        self.devs = [devs[n] for n in names]
+        self.w = self.devs[0]["w"]
+        self.l = self.devs[0]["l"]
+        for dev in self.devs:
+            if (dev["w"], dev["l"]) != (self.w, self.l):
+                raise ValueError(f"strips {names} differ in size")
+        for first, second in zip(self.devs, self.devs[1:]):
+            if first["b"] != second["a"]:
+                raise ValueError(f"strips {names} do not chain")
+        n = len(names)
+        self.width = 2 * self.EDGE + (n - 1) * self.PITCH + self.w
+        self.height = 2 * self.EDGE + self.l + 2 * self.HEAD
+
+    def draw(self, d, ox, oy):
+        n = len(self.names)
+        x0 = ox + self.EDGE
+        yb = oy + self.EDGE + self.HEAD          # bottom of the marker
+        yt = yb + self.l                          # top of the marker
+        w = self.w
+        risers = []
+        for k in range(n):
+            x = x0 + k * self.PITCH
+            d.box("poly", x, yb - self.HEAD, x + w, yt + self.HEAD)
+            d.box("polyres", x, yb, x + w, yt)
+            cx = x + w / 2
+            for y0, y1 in ((yb - self.HEAD + 0.10, yb - 0.30), (yt + 0.30, yt + self.HEAD - 0.10)):
+                low, high = d.cuts("licon", cx, y0, y1, CUT, LICON_PITCH)
+                d.box("li", cx - CUT / 2, min(low - 0.08, y0 - 0.08), cx + CUT / 2,
+                      max(high + 0.08, y1 + 0.08))
+        # series links: strip k to k+1 at the top for even k, at the bottom for odd k
+        for k in range(n - 1):
+            xa = x0 + k * self.PITCH + w / 2
+            xb = xa + self.PITCH
+            if k % 2 == 0:
+                y = yt + self.HEAD - 0.10 - CUT
+            else:
+                y = yb - self.HEAD + 0.10
+            d.box("li", xa - CUT / 2, y - 0.08, xb + CUT / 2, y + CUT + 0.08)
+        # free ends: the first strip's bottom, the last strip's bottom (even count)
+        if n % 2:
+            raise ValueError("an even number of strips keeps both ends at the bottom")
+        for k, net in ((0, self.devs[0]["a"]), (n - 1, self.devs[-1]["b"])):
+            cx = x0 + k * self.PITCH + w / 2
+            y = yb - self.HEAD + 0.10
+            d.box("mcon", cx - CUT / 2, y, cx + CUT / 2, y + CUT)
+            risers.append((cx, y - 0.06, net))
+        # implants over all strips
+        d.box("urpm", x0 - 0.20 - 0.20, yb - self.HEAD - 0.20,
+              x0 + (n - 1) * self.PITCH + w + 0.40, yt + self.HEAD + 0.20)
+        d.box("npc", x0 - 0.095, yb - self.HEAD - 0.095,
+              x0 + (n - 1) * self.PITCH + w + 0.095, yt + self.HEAD + 0.095)
+        return risers
+
+
 def tap_ring(d, outer, kind, net):
     """A tap ring inside the box outer; its left side rises on metal 1."""
     x0, y0, x1, y1 = outer
@@ -416,7 +497,8 @@ def build(out_path):
     channels = []      # (track centre y of track 0, [risers])
     y = 0.0
     for row in ROWS:
-        islands = [Island(item["fingers"], devs, widths) for item in row["islands"]]
+        islands = [Strips(item["strips"], devs) if "strips" in item
+                   else Island(item["fingers"], devs, widths) for item in row["islands"]]
         gap = row.get("gap", 0.90)
         guard = row.get("guard", False)
         well = row.get("well")
