@@ -24,8 +24,8 @@ XMT    S PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd
 * (70 mV least) and M1 (72 mV least, S - H), THD 0.62 %. 59 um^2 each: the body's
 * depletion capacitance loads X through XF, and loop margin at ff 70C, 20 kHz
 * range, is 53.7 degrees; 72 um^2 (with 64 um^2 loads) gave 50.4 (design notes)
-XM1    H VG S Y sky130_fd_pr__pfet_01v8_lvt w=49.5 l=2.7 ad=14.355 as=14.355 pd=99.58 ps=99.58
-XM2    D2 VG S XF sky130_fd_pr__pfet_01v8_lvt w=49.5 l=2.7 ad=14.355 as=14.355 pd=99.58 ps=99.58
+XM1    H VG S Y sky130_fd_pr__pfet_01v8_lvt w=54.28 l=2.96 ad=15.7412 as=15.7412 pd=109.14 ps=109.14
+XM2    D2 VG S XF sky130_fd_pr__pfet_01v8_lvt w=54.28 l=2.96 ad=15.7412 as=15.7412 pd=109.14 ps=109.14
 
 * mirror load
 * W/L 64 puts D2 on H's level at tt in both ranges (H is set by the X stage's MN):
@@ -34,8 +34,8 @@ XM2    D2 VG S XF sky130_fd_pr__pfet_01v8_lvt w=49.5 l=2.7 ad=14.355 as=14.355 p
 * conductance of L 0.5, so H - D2 moves the offset less. 40 um^2 as before: more area
 * lowers the mirror pole (gm/C, fixed gm in weak inversion) and the loop margin
 * (64 um^2 cost 1.7 degrees at ff 70C, 20 kHz range)
-XM3    D2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=1.25 ad=12 as=12 pd=81.2 ps=81.2
-XM4    H D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=1.25 ad=12 as=12 pd=81.2 ps=81.2
+XM3    D2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=92.2 l=1.44 ad=13.83 as=13.83 pd=93.4 ps=93.4
+XM4    H D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=92.2 l=1.44 ad=13.83 as=13.83 pd=93.4 ps=93.4
 
 * gate line replica
 * diode at 12x the pair's density (0.625 / 6.25 nA in W/L 0.19), the density and
