@@ -34,8 +34,8 @@ XM2    D2 VG S XF sky130_fd_pr__pfet_01v8_lvt w=54.28 l=2.96 ad=15.7412 as=15.74
 * conductance of L 0.5, so H - D2 moves the offset less. 40 um^2 as before: more area
 * lowers the mirror pole (gm/C, fixed gm in weak inversion) and the loop margin
 * (64 um^2 cost 1.7 degrees at ff 70C, 20 kHz range)
-XM3    D2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=92.2 l=1.44 ad=13.83 as=13.83 pd=93.4 ps=93.4
-XM4    H D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=92.2 l=1.44 ad=13.83 as=13.83 pd=93.4 ps=93.4
+XM3    D2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=86.24 l=1.54 ad=12.936 as=12.936 pd=87.44 ps=87.44
+XM4    H D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=86.24 l=1.54 ad=12.936 as=12.936 pd=87.44 ps=87.44
 
 * gate line replica
 * diode at 12x the pair's density (0.625 / 6.25 nA in W/L 0.19), the density and
