@@ -130,6 +130,10 @@ ROWS = [
         {"fingers": ["XM2", "XM2"]},
         {"fingers": ["XM1", "XM1"]},
     ]},
+    # gate-line capacitor: a standard-Vth PMOS in accumulation, its n-well on VSS
+    {"name": "vgcap", "well": "own", "islands": [
+        {"fingers": ["XCVG"] * 4},
+    ]},
     # follower tail and gate-line diode
     {"name": "tail", "well": "row", "islands": [
         {"fingers": ["XMT"] * 8},
@@ -202,6 +206,7 @@ def devices():
             found[name] = {
                 "d": nets[0], "g": nets[1], "s": nets[2], "b": nets[3],
                 "kind": "p" if "pfet" in model else "n",
+                "lvt": model.endswith("_lvt"),
                 "w": value(params["w"]), "l": value(params["l"]),
             }
     return ports, found
@@ -308,10 +313,11 @@ class Island:
         self.body = devs[real[0]]["b"]
         self.w = widths[real[0]]
         self.l = devs[real[0]]["l"]
+        self.lvt = devs[real[0]]["lvt"]
         for name in real:
             dev = devs[name]
-            same = (dev["kind"], dev["g"], dev["b"], widths[name], dev["l"])
-            if same != (self.kind, self.gate, self.body, self.w, self.l):
+            same = (dev["kind"], dev["g"], dev["b"], widths[name], dev["l"], dev["lvt"])
+            if same != (self.kind, self.gate, self.body, self.w, self.l, self.lvt):
                 raise ValueError(f"{name} differs from {real[0]} in its island")
         self.nets = strips_of(fingers, devs)
         self.dummies = "*" in fingers
@@ -349,7 +355,8 @@ class Island:
         # diffusion, implant, threshold adjust
         d.box("diff", x0, y0, x0 + self.diff_w, y0 + w)
         d.box(implant, x0 - 0.125, y0 - 0.125, x0 + self.diff_w + 0.125, y0 + w + 0.125)
-        d.box("lvtn", x0 - 0.18, y0 - 0.18, x0 + self.diff_w + 0.18, y0 + w + 0.18)
+        if self.lvt:
+            d.box("lvtn", x0 - 0.18, y0 - 0.18, x0 + self.diff_w + 0.18, y0 + w + 0.18)
 
         # source/drain strips
         for (a, b), net in zip(self.strip_x, self.nets):
