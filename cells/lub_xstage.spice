@@ -34,38 +34,38 @@ XMNB    XB GI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=183.6 l=0.35 ad=53.24 as=53.
 * loop's crossing, and H gives lead there. RZ carries no DC: the operating point, offset
 * and supply current do not move. 32 strips of xhigh_po 0.35 x 10.625 um, 2.5 MOhm at tt.
 * Plain lengths: a drawn cell's sizes cannot use {rtc}.
-XRZ_1  GN   rz1  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_2  rz1  rz2  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_3  rz2  rz3  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_4  rz3  rz4  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_5  rz4  rz5  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_6  rz5  rz6  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_7  rz6  rz7  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_8  rz7  rz8  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_9  rz8  rz9  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_10 rz9  rz10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_11 rz10 rz11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_12 rz11 rz12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_13 rz12 rz13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_14 rz13 rz14 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_15 rz14 rz15 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_16 rz15 rz16 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_17 rz16 rz17 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_18 rz17 rz18 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_19 rz18 rz19 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_20 rz19 rz20 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_21 rz20 rz21 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_22 rz21 rz22 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_23 rz22 rz23 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_24 rz23 rz24 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_25 rz24 rz25 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_26 rz25 rz26 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_27 rz26 rz27 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_28 rz27 rz28 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_29 rz28 rz29 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_30 rz29 rz30 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_31 rz30 rz31 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-XRZ_32 rz31 GI   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
+XRZ_1  GN   rz1  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_2  rz1  rz2  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_3  rz2  rz3  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_4  rz3  rz4  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_5  rz4  rz5  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_6  rz5  rz6  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_7  rz6  rz7  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_8  rz7  rz8  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_9  rz8  rz9  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_10 rz9  rz10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_11 rz10 rz11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_12 rz11 rz12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_13 rz12 rz13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_14 rz13 rz14 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_15 rz14 rz15 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_16 rz15 rz16 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_17 rz16 rz17 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_18 rz17 rz18 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_19 rz18 rz19 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_20 rz19 rz20 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_21 rz20 rz21 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_22 rz21 rz22 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_23 rz22 rz23 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_24 rz23 rz24 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_25 rz24 rz25 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_26 rz25 rz26 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_27 rz26 rz27 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_28 rz27 rz28 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_29 rz28 rz29 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_30 rz29 rz30 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_31 rz30 rz31 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
+XRZ_32 rz31 GI   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.5
 * drain switch, on in the 2 kHz range: the idle fingers' drains leave X in the fast range
 XMSN    X SLOW XB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
@@ -73,14 +73,14 @@ XMSN    X SLOW XB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40
 * eight fingers of 0.5/1, W/L 4. At ss 0C GP sits 0.12 V above VSS, enough for MNS
 * and MMIN; at ff 70C the diode MPD is at |VGS| = 0.07 V, in light triode, and MP
 * copies it 5.8 times instead of 4. Small gates keep the pole at GP fast.
-XMP1    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMP2    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMP3    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMP4    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMP5    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMP6    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMP7    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMP8    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP1    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP3    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP4    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP5    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP6    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP7    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP8    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS replica
 * 1/8 of MNA (one finger) and, switched in for the 2 kHz range, 50.15 um more, so that
@@ -103,7 +103,7 @@ XMMIN2  GP NBIASQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=4 ad=0.464 as=0.46
 
 * PMOS diode
 * two fingers of MP's size: MP copies it four times
-XMPD1   GP GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPD2   GP GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD1   GP GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD2   GP GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends lub_xstage

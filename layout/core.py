@@ -130,10 +130,6 @@ ROWS = [
         {"fingers": ["XM2", "XM2"]},
         {"fingers": ["XM1", "XM1"]},
     ]},
-    # gate-line capacitor: a standard-Vth PMOS in accumulation, its n-well on VSS
-    {"name": "vgcap", "well": "own", "islands": [
-        {"fingers": ["XCVG"] * 4},
-    ]},
     # follower tail and gate-line diode
     {"name": "tail", "well": "row", "islands": [
         {"fingers": ["XMT"] * 8},
