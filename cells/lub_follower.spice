@@ -24,8 +24,8 @@ XMT    S PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd
 * (70 mV least) and M1 (72 mV least, S - H), THD 0.62 %. 59 um^2 each: the body's
 * depletion capacitance loads X through XF, and loop margin at ff 70C, 20 kHz
 * range, is 53.7 degrees; 72 um^2 (with 64 um^2 loads) gave 50.4 (design notes)
-XM1    H VG S Y sky130_fd_pr__pfet_01v8_lvt w=52.08 l=2.84 ad=15.1032 as=15.1032 pd=104.74 ps=104.74
-XM2    D2 VG S XF sky130_fd_pr__pfet_01v8_lvt w=52.08 l=2.84 ad=15.1032 as=15.1032 pd=104.74 ps=104.74
+XM1    H VG S Y sky130_fd_pr__pfet_01v8_lvt w=55 l=3 ad=15.95 as=15.95 pd=110.58 ps=110.58
+XM2    D2 VG S XF sky130_fd_pr__pfet_01v8_lvt w=55 l=3 ad=15.95 as=15.95 pd=110.58 ps=110.58
 
 * mirror load
 * W/L 64 puts D2 on H's level at tt in both ranges (H is set by the X stage's MN):
@@ -45,6 +45,6 @@ XM4    H D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=86.24 l=1.54 ad=12.936 as=12.9
 * 20 kHz range, and lifts VG's floor at ss 0C, 20 kHz range, 4 mV (THD 0.70 -> 0.62 %)
 XMR    VG VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=5.33 ad=0.34 as=0.34 pd=2.68 ps=2.68
 * a quarter of the NBIAS diode by W/L (two units of w=4 l=4, 3.0 / 30 nA at tt)
-XMRS   VG NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.34 as=0.34 pd=2.68 ps=2.68
+XMRS   VG NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4 ad=0.51 as=0.51 pd=3.68 ps=3.68
 
 .ends lub_follower

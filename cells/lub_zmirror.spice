@@ -25,7 +25,7 @@ XMNZA6  Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.23
 XMNZA7  Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
 * copy of MNB: fourteen of its sixteen fingers, on GI behind the X stage's RZ like
 * MNB, and its range switch
-XMNZB   ZB GI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160.65 l=0.35 ad=46.59 as=46.59 pd=321.9 ps=321.9
+XMNZB   ZB GI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=172.125 l=0.35 ad=49.9179 as=49.9179 pd=344.85 ps=344.85
 XMSZ    Z SLOW ZB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 .ends lub_zmirror

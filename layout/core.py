@@ -107,7 +107,7 @@ ROWS = [
         {"fingers": ["*", "XMNA1", "XMNA2", "XMNZA1", "XMNZA2", "XMNA3", "XMNA4",
                      "XMNZA3", "XMNZA4", "XMNA5", "XMNA6", "XMNZA5", "XMNZA6",
                      "XMNA7", "XMNA8", "XMNZA7"]},
-        {"fingers": ["*"] + alternate("XMNB", "XMNZB", 4) + ["XMNB", "XMNB"]
+        {"fingers": ["*", "XMNZB"] + alternate("XMNB", "XMNZB", 4) + ["XMNB", "XMNB"]
          + alternate("XMNZB", "XMNB", 3) + ["*"]},
     ]},
     # lead resistor RZ from H to the 2 kHz-only fingers' gates (GI), above the NMOS halves
