@@ -24,8 +24,8 @@ XMT    S PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd
 * (70 mV least) and M1 (72 mV least, S - H), THD 0.62 %. 59 um^2 each: the body's
 * depletion capacitance loads X through XF, and loop margin at ff 70C, 20 kHz
 * range, is 53.7 degrees; 72 um^2 (with 64 um^2 loads) gave 50.4 (design notes)
-XM1    H VG S Y sky130_fd_pr__pfet_01v8_lvt w=55 l=3 ad=15.95 as=15.95 pd=110.58 ps=110.58
-XM2    D2 VG S XF sky130_fd_pr__pfet_01v8_lvt w=55 l=3 ad=15.95 as=15.95 pd=110.58 ps=110.58
+XM1    H VG S Y sky130_fd_pr__pfet_01v8_lvt w=58.24 l=3.175 ad=16.8896 as=16.8896 pd=117.06 ps=117.06
+XM2    D2 VG S XF sky130_fd_pr__pfet_01v8_lvt w=58.24 l=3.175 ad=16.8896 as=16.8896 pd=117.06 ps=117.06
 
 * mirror load
 * W/L 64 puts D2 on H's level at tt in both ranges (H is set by the X stage's MN):

@@ -34,38 +34,38 @@ XMNB    XB GI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=183.6 l=0.35 ad=53.24 as=53.
 * loop's crossing, and H gives lead there. RZ carries no DC: the operating point, offset
 * and supply current do not move. 32 strips of xhigh_po 0.35 x 10.625 um, 2.5 MOhm at tt.
 * Plain lengths: a drawn cell's sizes cannot use {rtc}.
-XRZ_1  GN   rz1  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_2  rz1  rz2  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_3  rz2  rz3  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_4  rz3  rz4  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_5  rz4  rz5  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_6  rz5  rz6  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_7  rz6  rz7  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_8  rz7  rz8  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_9  rz8  rz9  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_10 rz9  rz10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_11 rz10 rz11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_12 rz11 rz12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_13 rz12 rz13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_14 rz13 rz14 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_15 rz14 rz15 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_16 rz15 rz16 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_17 rz16 rz17 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_18 rz17 rz18 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_19 rz18 rz19 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_20 rz19 rz20 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_21 rz20 rz21 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_22 rz21 rz22 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_23 rz22 rz23 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_24 rz23 rz24 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_25 rz24 rz25 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_26 rz25 rz26 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_27 rz26 rz27 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_28 rz27 rz28 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_29 rz28 rz29 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_30 rz29 rz30 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_31 rz30 rz31 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
-XRZ_32 rz31 GI   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.0
+XRZ_1  GN   rz1  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_2  rz1  rz2  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_3  rz2  rz3  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_4  rz3  rz4  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_5  rz4  rz5  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_6  rz5  rz6  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_7  rz6  rz7  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_8  rz7  rz8  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_9  rz8  rz9  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_10 rz9  rz10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_11 rz10 rz11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_12 rz11 rz12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_13 rz12 rz13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_14 rz13 rz14 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_15 rz14 rz15 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_16 rz15 rz16 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_17 rz16 rz17 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_18 rz17 rz18 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_19 rz18 rz19 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_20 rz19 rz20 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_21 rz20 rz21 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_22 rz21 rz22 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_23 rz22 rz23 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_24 rz23 rz24 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_25 rz24 rz25 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_26 rz25 rz26 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_27 rz26 rz27 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_28 rz27 rz28 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_29 rz28 rz29 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_30 rz29 rz30 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_31 rz30 rz31 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_32 rz31 GI   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
 * drain switch, on in the 2 kHz range: the idle fingers' drains leave X in the fast range
 XMSN    X SLOW XB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
