@@ -5,7 +5,8 @@
 * replica MNR: I(MPD) = I_A + I_MIN - I(MNR), and MP is four times MPD, so MP falls
 * as MN rises. MNR is 1/4 of MN in the 2 kHz range and 1/8 in the 20 kHz range, so
 * I_Q = 4 (I_A + I_MIN) / (1 + 4 I(MNR)/I(MN)) is 17 and 23 nA at tt (13.5 and 17 at
-* ss 0C, 26 and 35 at ff 70C, extracted core), and the PMOS path carries half of the
+* ss 0C, 26 and 35 at ff 70C, extracted core, with the PMOS path's former 0.5/1
+* fingers; supply current now 66.3 / 234 nA at tt), and the PMOS path carries half of the
 * stage's transconductance in the slow range but a third in the fast range, where its
 * two mirror poles would cost the loop its margin at ff 70C. Each mirror is made of
 * repeated fingers of one size: this kit bins its models by finger width, and a
@@ -14,8 +15,9 @@
 
 * output NMOS
 * MN = MNA + MNB, W/L 622 in the 2 kHz range and 97 in the 20 kHz range: its density
-* at I_Q is the follower load's, so H sits 2 to 11 mV above the load diode D2 at every
-* corner and range (extracted core) and the pair's drains match. L = 0.35 keeps the
+* at I_Q is the follower load's, so H sits on the load diode D2 (H - D2: 0.1 / 3.1 mV
+* at tt, 9.0 / 11.9 at ss 0C, -10.2 / -5.5 at ff 70C, 2 kHz / 20 kHz range, extracted
+* core) and the pair's drains match. L = 0.35 keeps the
 * gate capacitance at H low. MNA: eight fingers of 4.25 um, the unit of its Z copy and
 * of the replica's fixed part
 XMNA1   X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
@@ -29,11 +31,19 @@ XMNA8   X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.23
 * MNB: sixteen fingers of 11.475 um, switched in for the 2 kHz range
 XMNB    XB GI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=183.6 l=0.35 ad=53.24 as=53.24 pd=367.8 ps=367.8
 * lead network at H: the fingers that only work in the 2 kHz range (XMNB, XMNRB and the Z
-* copy's XMNZB, 394 um of gate) take their gates from GI, behind RZ. In the 20 kHz range
+* copy's XMNZB, 406 um of gate) take their gates from GI, behind RZ. In the 20 kHz range
 * their gates are most of H's capacitance; RZ turns them into a zero and a pole around the
 * loop's crossing, and H gives lead there. RZ carries no DC: the operating point, offset
-* and supply current do not move. 32 strips of xhigh_po 0.35 x 10.625 um, 2.5 MOhm at tt.
-* Plain lengths: a drawn cell's sizes cannot use {rtc}.
+* and supply current do not move. With RZ (10.6 um strips) and the former 59 um^2 pair
+* and 40 um^2 loads the 20 kHz margin went from 54.3 to 78.1 degrees at ff_70C_0v66 and
+* from 50.3 to 62.6 at ss_0C_0v54_plow; that is what pays for the pair and load area.
+* Its length sets the balance between ss_0C_0v54_plow, which wants more lead at its low
+* crossing (47 kHz), and ff_70C_0v66_phigh, whose crossing (140 kHz) rises with RZ:
+* 13, 15 and 15.5 um strips give 51.5 / 57.2, 53.8 / 54.3 (165 um^2 pair) and
+* 53.3 / 53.1 degrees (185 um^2 pair). It also sets the 20 kHz band-pass: at ff_70C_0v66
+* the centre is 26.0 kHz without RZ and 24.5 kHz with it (max 26 kHz). 32 strips of
+* xhigh_po 0.35 x 15.5 um, about 3.6 MOhm at tt. Plain lengths: a drawn cell's sizes
+* cannot use {rtc}.
 XRZ_1  GN   rz1  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
 XRZ_2  rz1  rz2  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
 XRZ_3  rz2  rz3  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
@@ -70,9 +80,15 @@ XRZ_32 rz31 GI   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
 XMSN    X SLOW XB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * output PMOS
-* eight fingers of 0.5/1, W/L 4. At ss 0C GP sits 0.12 V above VSS, enough for MNS
-* and MMIN; at ff 70C the diode MPD is at |VGS| = 0.07 V, in light triode, and MP
-* copies it 5.8 times instead of 4. Small gates keep the pole at GP fast.
+* eight fingers of 1/2, W/L 4. At ss 0C GP sits 0.12 / 0.13 V above VSS, enough for
+* MNS and MMIN; at ff 70C the diode MPD is at |VGS| = 0.10 / 0.12 V (2 kHz / 20 kHz
+* range). 2 um^2 fingers for matching to the Z copy: at 0.5/1 (sigma_Vth 15 mV a
+* finger, about 45 % of its current in weak inversion) the MP to MPZ mismatch let
+* supply ripple into Z, and psr_mc_20k fell to 29.8 dB (100 samples, seed 2, tt); at
+* 1/2 it is 32.9 dB at worst over the 30 samples and 31.1 over 100 (seed 2). The
+* larger gates slow the pole at GP: in a trial with the 134 um^2 pair the 20 kHz
+* margin moved from 50.8 to 54.0 degrees at ff_70C_0v66_phigh and from 51.7 to 49.8
+* at ss_0C_0v54_plow (RZ then rebalanced them)
 XMP1    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP2    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP3    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -102,7 +118,7 @@ XMMIN1  GP NBIASQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=4 ad=0.464 as=0.46
 XMMIN2  GP NBIASQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * PMOS diode
-* two fingers of MP's size: MP copies it four times
+* two fingers of MP's size (1/2): MP copies it four times
 XMPD1   GP GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD2   GP GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

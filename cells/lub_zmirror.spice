@@ -3,11 +3,12 @@
 * ----------------------------------------------------------------------------
 * Each copy is 7/8 of its X-stage device, finger for finger, on the same gates, and
 * Z = P sits at X's DC, so V_DS matches. With full copies the band-pass Q,
-* 1/(2 - alpha*beta), was 1.03 to 1.23 on the extracted core; at 7/8 it is 0.95 to
-* 1.06 at tt, ss and ff in both ranges.
+* 1/(2 - alpha*beta), was 1.03 to 1.23 on the extracted core; at 7/8 (and 15/16 of
+* MNB) it is 1.00 to 1.04 in the 2 kHz range and 1.05 to 1.18 in the 20 kHz range at
+* tt, ss and ff.
 .subckt lub_zmirror VDD VSS GP GN GI Z SLOW
 
-* copy of MP: seven of its eight fingers
+* copy of MP: seven of its eight fingers, 1/2 like MP's for matching (see lub_xstage)
 XMPZ1   Z GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPZ2   Z GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPZ3   Z GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -23,8 +24,11 @@ XMNZA4  Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.23
 XMNZA5  Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
 XMNZA6  Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
 XMNZA7  Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
-* copy of MNB: fourteen of its sixteen fingers, on GI behind the X stage's RZ like
-* MNB, and its range switch
+* copy of MNB: fifteen of its sixteen fingers, on GI behind the X stage's RZ like
+* MNB, and its range switch. A larger copy lowers the band-pass centre in the 2 kHz
+* range (max 2600 Hz at the crossings): at ss_0C_0v54_plow, with the follower's sink
+* XMRS at w=1.5, 2590 Hz with fourteen fingers and 2578 with fifteen (Q there 1.18);
+* with XMRS at w=1, 2613 with thirteen and 2603 with fourteen
 XMNZB   ZB GI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=172.125 l=0.35 ad=49.9179 as=49.9179 pd=344.85 ps=344.85
 XMSZ    Z SLOW ZB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 

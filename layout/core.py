@@ -101,8 +101,9 @@ ROWS = [
         {"fingers": ["XMSR"]},
         {"fingers": ["XMNRB"] * 5},
     ]},
-    # X-stage NMOS halves interleaved with their Z copies (7 to 8), the fixed
-    # and the switched part apart: two finger sizes
+    # X-stage NMOS halves interleaved with their Z copies (7 to 8 fixed, 15 to 16
+    # switched), the fixed and the switched part apart: two finger sizes. The switched
+    # island's gate is GI, behind RZ
     {"name": "nout", "islands": [
         {"fingers": ["*", "XMNA1", "XMNA2", "XMNZA1", "XMNZA2", "XMNA3", "XMNA4",
                      "XMNZA3", "XMNZA4", "XMNA5", "XMNA6", "XMNZA5", "XMNZA6",
@@ -114,7 +115,7 @@ ROWS = [
     {"name": "rz", "islands": [
         {"strips": ["XRZ_%d" % k for k in range(1, 33)]},
     ]},
-    # follower loads, ABBA by two-finger units (12.6 um fingers, in the kit's W >= 7 um
+    # follower loads, ABBA by two-finger units (21.56 um fingers, in the kit's W >= 7 um
     # bin like the schematic's single device); gate-line sink
     {"name": "load", "islands": [
         {"fingers": ["*"] + alternate("XM4", "XM3", 1) + alternate("XM3", "XM4", 1) + ["*"]},
@@ -202,7 +203,6 @@ def devices():
             found[name] = {
                 "d": nets[0], "g": nets[1], "s": nets[2], "b": nets[3],
                 "kind": "p" if "pfet" in model else "n",
-                "lvt": model.endswith("_lvt"),
                 "w": value(params["w"]), "l": value(params["l"]),
             }
     return ports, found
@@ -309,11 +309,10 @@ class Island:
         self.body = devs[real[0]]["b"]
         self.w = widths[real[0]]
         self.l = devs[real[0]]["l"]
-        self.lvt = devs[real[0]]["lvt"]
         for name in real:
             dev = devs[name]
-            same = (dev["kind"], dev["g"], dev["b"], widths[name], dev["l"], dev["lvt"])
-            if same != (self.kind, self.gate, self.body, self.w, self.l, self.lvt):
+            same = (dev["kind"], dev["g"], dev["b"], widths[name], dev["l"])
+            if same != (self.kind, self.gate, self.body, self.w, self.l):
                 raise ValueError(f"{name} differs from {real[0]} in its island")
         self.nets = strips_of(fingers, devs)
         self.dummies = "*" in fingers
@@ -351,8 +350,7 @@ class Island:
         # diffusion, implant, threshold adjust
         d.box("diff", x0, y0, x0 + self.diff_w, y0 + w)
         d.box(implant, x0 - 0.125, y0 - 0.125, x0 + self.diff_w + 0.125, y0 + w + 0.125)
-        if self.lvt:
-            d.box("lvtn", x0 - 0.18, y0 - 0.18, x0 + self.diff_w + 0.18, y0 + w + 0.18)
+        d.box("lvtn", x0 - 0.18, y0 - 0.18, x0 + self.diff_w + 0.18, y0 + w + 0.18)
 
         # source/drain strips
         for (a, b), net in zip(self.strip_x, self.nets):
