@@ -212,9 +212,15 @@ hands each seed's draws to other devices, so the 30-sample figure moves by about
 no physical change. A threshold step of M1 or M2 reaches the input times gm/gmb (2.7 to
 3.0), one of M3 or M4 times gm_load/gmb (3.3 to 4.1), and each um² of pair or load area
 costs about 0.08 degrees of loop margin at ff in the 20 kHz range (M2's body on XF, the
-mirror pole at D2). Fix, in part: loads at W/L 64, L = 0.79 um (same area) put D2 on H's
-level and halve the drain conductance, which removed most of the systematic offset
-(finding F9: 3.1 and 2.6 mV with no mismatch before, 0.7 and 0.3 mV after).
+mirror pole at D2). A first step, loads at W/L 64 and L = 0.79 um, put D2 on H's level and
+removed most of the systematic offset (finding F9: 3.1 and 2.6 mV with no mismatch, then
+0.7 and 0.3 mV). Fix: the area was bought with the margin that the lead network of note 21
+gives. The pair is 185 um² a device (w = 58.24, l = 3.175, W/L 18.3 kept, fingers of
+14.56 um) and the loads 133 um² (w = 86.24, l = 1.54, W/L 56), which gives 4.23 and 4.70 mV
+over the 30 samples and about 3.9 and 4.3 mV over 400; the offset with no mismatch is 0.00
+and 0.29 mV. Two trades were measured and not kept: a ratioed pair and mirror (3:2, M1
+and M4 larger) cost 8.9 degrees at ff with the passives high (the mirror pole), and a
+tail of W/L 20 only moved margin between the two worst crossings.
 
 ## 19. The follower's headroom at 0.54 V (finding F2)
 
@@ -239,21 +245,62 @@ the crossing: it fell through 1 at 40 to 46 kHz, where C2 and the Z inner loop c
 20 degrees. The X stage's gain there is the PMOS side's current times the replica ratio,
 not I_Q. At ff with high passives the crossing reaches 125 kHz and the lag of the X
 stage's PMOS path (nodes K and GP) caps the margin. Fix: the replica is a quarter of MN in
-the 2 kHz range and an eighth in the 20 kHz range. The worst crossing margin is 50.3
-degrees in the 20 kHz range and 66.0 in the 2 kHz range (crossings run of 2026-12-24).
+the 2 kHz range and an eighth in the 20 kHz range. The worst crossing margin became 50.3
+degrees in the 20 kHz range and 66.0 in the 2 kHz range; the lead network of note 21 then
+raised the 20 kHz range to 53.3.
 
 A gate switch that took the idle 2 kHz fingers' gates off H in the 20 kHz range was tried
 first: it raised that margin from 45 to 57 degrees, but its gate on SLOW carries supply
 ripple, and its capacitance coupled it into H: supply rejection at tt in the 2 kHz range
 fell from 42.6 to 32.0 dB. It was removed.
 
+## 21. The margin to pay for matching: a lead network at H
+
+The pair and load area that the offset needs (note 18) costs about 13 degrees of margin
+in the 20 kHz range, which the loop did not have (53 degrees at ff, 50 at the worst
+crossing). A three-port measurement at XF, X and P on the extraction, which rebuilt the
+bench's margin to 0.01 degree, split the phase at the crossing into its parts and showed
+that trimming node capacitances only traded ss with low passives against ff with high
+ones. But 73 % of H's capacitance was the gates of the NMOS fingers that work only in
+the 2 kHz range (XMNB, XMNRB and the Z copy's XMNZB). Fix: those gates hang on a net GI
+that reaches H through RZ, 32 strips of res_xhigh_po 0.35 by 15.5 um (about 3.6 MOhm at
+tt), which turns their capacitance into a lead network, a zero near 100 kHz and a pole near
+400 kHz. RZ carries no DC, so the operating point and the supply current do not move. A
+drawn cell's sizes cannot carry {rtc}, so the strips have plain lengths and the poly's
+temperature coefficient is missing from RZ in simulation; with it restored, the two worst
+crossings gained margin (60.4 and 66.5 against 59.5 and 63.6 degrees on a trial core).
+The margin is now at least 53.1 degrees at every corner and crossing.
+
+## 22. Supply rejection over the samples from the X stage's PMOS fingers
+
+psr_mc_20k stayed near 30 dB after the offset sigma fell by a third, and sample by sample
+the rejection tracked the follower's offset only weakly. A perturbation scan at tt in the
+20 kHz range showed that it tracked the X stage's PMOS path: +2.9 % on MPZ gave −1.75 dB
+and +2.9 % on MNZA +1.8 dB. MP, MPD and MPZ were fingers of 0.5/1 um, with 15 mV of
+threshold sigma a finger, so the mismatch of MP and its Z copy carried supply ripple into
+Z. Fix: fingers of 1/2 um at the same W/L. The worst of the 30 samples is 37.6 and
+32.9 dB. A 1 pF capacitor from VG to VSS, which gained 3.7 dB at a cost of 3 degrees of
+margin, was tried first and removed once the fingers were fixed.
+
+## 23. A false state in the transient benches (watch item)
+
+In about one of 800 mismatch runs of the offset bench on the final core (seed 2, 20 kHz
+range, sample 89) ngspice fell during the 100 us supply ramp into a state with V(VOUT) =
+16.8 V, V(X) = −0.86 V and H = GI = −0.31 V, which no part can reach from a 0.66 V supply.
+It appears only under ngspice's hsa compatibility mode, which signoff sets, and in a
+trial sample it went away with ideal resistors in place of the RZ strips. The 30-sample
+draws of the offset, supply rejection and start-up rows are clean. Not fixed: a bench-side
+guide (a .nodeset or a smaller step during the ramp) is the next step if it appears in a
+row's draw.
+
 ## Open
 
-- The conveyor's X-port impedance at f_nom is 0.2 R (421 kOhm at tt in the 2 kHz range,
-  661 kOhm at ss in the 20 kHz range), four times the plan's 3.6 %, because the loop gain
-  at f_nom is only 4 to 8. It adds to R2 and is folded into the centring. The loop bench
-  reads it on a second conveyor with Y and Z held, since a current injected at X inside the
-  filter is copied back into P by the Z output.
-- The supply current in the 2 kHz range is 77.6 nA against 80 nA at tt, and the noise in
-  the 20 kHz range at ff is 282 µVrms against 300: both margins are thin.
-- The stretch rows for 40 dB supply rejection are missed at ss (35 dB).
+- The conveyor's X-port impedance at f_nom is 291 to 528 kOhm over the corners (loop bench,
+  extracted core), about 0.15 to 0.25 R, several times the plan's 3.6 %, because the loop
+  gain at f_nom is only 4 to 8. It adds to R2 and is folded into the centring. The loop
+  bench reads it on a second conveyor with Y and Z held, since a current injected at X
+  inside the filter is copied back into P by the Z output.
+- The noise in the 20 kHz range at ff is 291 µVrms against 300, and Q in the 20 kHz range
+  at ff is 1.18 against 1.2: both margins are thin.
+- The follower's headroom rows (note 19) and the stretch rows for 40 dB supply rejection
+  (35.7 dB at ss in the 20 kHz range) are missed and listed on signoff/pending.
