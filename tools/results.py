@@ -44,6 +44,7 @@ LABELS = {
     "model_fc_R": "model against transistors, centre frequency",
     "late_vcm_R": "VOUT - VLP with VCM 5 ms late and 15 mV offset",
     "q_R": "Q from the -3 dB bandwidth",
+    "follower_vds_R": "follower's least drain-source voltage over 300 mVpp",
 }
 
 
@@ -181,11 +182,19 @@ def paired_table(config):
         if key == name:
             pair = [name, None]
         cells, verdicts, netlists = [], [], set()
-        for member in pair:
-            if member is None or member not in rows:
+        found_all = values.get(name, [])
+        # one row over both ranges: its values split by the range they were run at
+        both = pair[1] is None and row.get("at", {}).get("rng") == [0, 1]
+        for index, member in enumerate(pair):
+            if both:
+                member = name
+                found = [item for item in found_all if "rng=%d" % index in item[1].split()]
+            elif member is None or member not in rows:
                 cells.append("")
                 continue
-            text, verdict, netlist = cell(rows[member], values.get(member, []))
+            else:
+                found = values.get(member, [])
+            text, verdict, netlist = cell(rows[member], found)
             cells.append(text)
             verdicts.append(verdict)
             if netlist:
