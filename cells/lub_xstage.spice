@@ -30,20 +30,13 @@ XMNA7   X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.23
 XMNA8   X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
 * MNB: sixteen fingers of 11.475 um, switched in for the 2 kHz range
 XMNB    XB GI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=183.6 l=0.35 ad=53.24 as=53.24 pd=367.8 ps=367.8
-* lead network at H: the fingers that only work in the 2 kHz range (XMNB, XMNRB and the Z
-* copy's XMNZB, 406 um of gate) take their gates from GI, behind RZ. In the 20 kHz range
-* their gates are most of H's capacitance; RZ turns them into a zero and a pole around the
-* loop's crossing, and H gives lead there. RZ carries no DC: the operating point, offset
-* and supply current do not move. With RZ (10.6 um strips) and the former 59 um^2 pair
-* and 40 um^2 loads the 20 kHz margin went from 54.3 to 78.1 degrees at ff_70C_0v66 and
-* from 50.3 to 62.6 at ss_0C_0v54_plow; that is what pays for the pair and load area.
-* Its length sets the balance between ss_0C_0v54_plow, which wants more lead at its low
-* crossing (47 kHz), and ff_70C_0v66_phigh, whose crossing (140 kHz) rises with RZ:
-* 13, 15 and 15.5 um strips give 51.5 / 57.2, 53.8 / 54.3 (165 um^2 pair) and
-* 53.3 / 53.1 degrees (185 um^2 pair). It also sets the 20 kHz band-pass: at ff_70C_0v66
-* the centre is 26.0 kHz without RZ and 24.5 kHz with it (max 26 kHz). 32 strips of
-* xhigh_po 0.35 x 15.5 um, about 3.6 MOhm at tt. Plain lengths: a drawn cell's sizes
-* cannot use {rtc}.
+* lead network at H
+* the 2 kHz-only fingers (XMNB, XMNRB, the Z copy's XMNZB) take their gates from GI
+* behind RZ, so their capacitance gives H a zero and a pole around the loop's crossing
+* in the 20 kHz range; no DC flows in RZ. The strip length balances ss_0C_0v54_plow
+* against ff_70C_0v66_phigh (53.3 / 53.1 degrees) and keeps the 20 kHz centre at ff
+* under 26 kHz (24.5 kHz). 32 strips of 0.35 x 15.5 um, about 3.6 MOhm at tt, in plain
+* lengths: a drawn cell's sizes cannot use {rtc} (design note 21)
 XRZ_1  GN   rz1  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
 XRZ_2  rz1  rz2  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
 XRZ_3  rz2  rz3  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
@@ -80,15 +73,9 @@ XRZ_32 rz31 GI   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
 XMSN    X SLOW XB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * output PMOS
-* eight fingers of 1/2, W/L 4. At ss 0C GP sits 0.12 / 0.13 V above VSS, enough for
-* MNS and MMIN; at ff 70C the diode MPD is at |VGS| = 0.10 / 0.12 V (2 kHz / 20 kHz
-* range). 2 um^2 fingers for matching to the Z copy: at 0.5/1 (sigma_Vth 15 mV a
-* finger, about 45 % of its current in weak inversion) the MP to MPZ mismatch let
-* supply ripple into Z, and psr_mc_20k fell to 29.8 dB (100 samples, seed 2, tt); at
-* 1/2 it is 32.9 dB at worst over the 30 samples and 31.1 over 100 (seed 2). The
-* larger gates slow the pole at GP: in a trial with the 134 um^2 pair the 20 kHz
-* margin moved from 50.8 to 54.0 degrees at ff_70C_0v66_phigh and from 51.7 to 49.8
-* at ss_0C_0v54_plow (RZ then rebalanced them)
+* eight fingers of 1/2, W/L 4. At ss 0C GP sits 0.12 V above VSS, enough for MNS and
+* MMIN. Fingers of 2 um^2 so that MP and its Z copy match: at 0.5/1 their mismatch let
+* supply ripple into Z (design note 22)
 XMP1    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP2    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP3    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -24,11 +24,8 @@ XMNZA4  Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.23
 XMNZA5  Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
 XMNZA6  Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
 XMNZA7  Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
-* copy of MNB: fifteen of its sixteen fingers, on GI behind the X stage's RZ like
-* MNB, and its range switch. A larger copy lowers the band-pass centre in the 2 kHz
-* range (max 2600 Hz at the crossings): at ss_0C_0v54_plow, with the follower's sink
-* XMRS at w=1.5, 2590 Hz with fourteen fingers and 2578 with fifteen (Q there 1.18);
-* with XMRS at w=1, 2613 with thirteen and 2603 with fourteen
+* copy of MNB: fifteen of its sixteen fingers, on GI like MNB, and its range switch. A
+* larger copy lowers the 2 kHz centre, which reaches 2578 Hz at ss_0C_0v54_plow
 XMNZB   ZB GI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=172.125 l=0.35 ad=49.9179 as=49.9179 pd=344.85 ps=344.85
 XMSZ    Z SLOW ZB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
