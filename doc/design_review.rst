@@ -224,7 +224,8 @@ and its present result.
      - make sim prints the chosen range's rows only and exits 0 when they hold or are open
        on signoff/pending, as signoff does (design note 13)
      - `make sim` at each corner and range, exit status
-     - met: start-up 0.84 and 0.15 ms worst (ss); over the 30 samples at most 0.76 and 0.08 ms1
+     - met: `make sim` exits 0 at each of the three corners in both ranges, printing only that
+       range's rows; the follower's headroom rows are reported as open on signoff/pending
 
 3. Changes since the review
 ===========================
