@@ -279,22 +279,25 @@ class Drawing:
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer_number,
                                       datatype=datatype))
 
+    @staticmethod
+    def spread(low, high, size, pitch):
+        """Starts of square cuts spread evenly inside low..high, and the span's ends."""
+        count = int((high - low - size - GRID) // pitch) + 1
+        span = size + (count - 1) * pitch
+        start = on_grid_above(low + (high - low - span) / 2)
+        return [start + k * pitch for k in range(count)], (start, start + span)
+
     def cuts(self, layer, x, y0, y1, size, pitch):
         """A column of square cuts centred on x, spread inside y0..y1."""
-        count = int((y1 - y0 - size - GRID) // pitch) + 1
-        span = size + (count - 1) * pitch
-        start = on_grid_above(y0 + (y1 - y0 - span) / 2)
-        for k in range(count):
-            y = start + k * pitch
+        starts, ends = self.spread(y0, y1, size, pitch)
+        for y in starts:
             self.box(layer, x - size / 2, y, x + size / 2, y + size)
-        return start, start + span
+        return ends
 
     def cuts_x(self, layer, y, x0, x1, size, pitch):
-        count = int((x1 - x0 - size - GRID) // pitch) + 1
-        span = size + (count - 1) * pitch
-        start = on_grid_above(x0 + (x1 - x0 - span) / 2)
-        for k in range(count):
-            x = start + k * pitch
+        """A row of square cuts centred on y, spread inside x0..x1."""
+        starts, _ = self.spread(x0, x1, size, pitch)
+        for x in starts:
             self.box(layer, x, y - size / 2, x + size, y + size / 2)
 
 
