@@ -159,8 +159,8 @@ startup_mc_2k and startup_mc_20k run start-up over the 30 mismatch samples at tt
 figures of this run, so the 20 kHz rows were "missed" on the 2 kHz run and the rows stated
 at typical were judged at ss. Fix: make sim runs tools/sim.py, which runs `signoff sim`
 for each bench at the chosen range, prints signoff's lines only for the rows of that range
-that apply at that corner, and exits 1 only on a kept missed binding row or a failed
-bench. The behaviour of signoff sim itself is on signoff/pending as a tool row.
+that apply at that corner, and exits 1 only on a failed bench or a missed row that
+signoff/pending does not list as open, as signoff does. The behaviour of signoff sim itself is on signoff/pending as a tool row.
 
 ## 14. The loop fixture hung on the device's bias
 
@@ -292,6 +292,18 @@ trial sample it went away with ideal resistors in place of the RZ strips. The 30
 draws of the offset, supply rejection and start-up rows are clean. Not fixed: a bench-side
 guide (a .nodeset or a smaller step during the ramp) is the next step if it appears in a
 row's draw.
+
+## 24. Q above 1.2 in the 20 kHz range (finding F10)
+
+Q read from the band-pass −3 dB bandwidth was 1.05 to 1.33 on the schematic and 1.03 to
+1.23 on the first extraction, against the specification's Q = 1 (rows q_2k and q_20k,
+0.85 to 1.2). With the Z output a copy of the X stage, Q = 1/(2 − αβ), and full copies
+set αβ near 1.2. Fix: each Z copy is 7/8 of its X-stage device, finger for finger, so
+that the copies also match in the kit's width bins; the copy of the 2 kHz-only NMOS
+fingers is 15 of 16, because a smaller copy raises the 2 kHz centre at ss with the
+passives low (2613 Hz with 13 fingers against 2600 at most). Q is now 1.00 to 1.04 and
+1.05 to 1.18 over the corners, and the larger pair and loads of note 18 moved it up by
+about 0.1 at ff in the 20 kHz range, where it is closest to its limit.
 
 ## Open
 
