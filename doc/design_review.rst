@@ -215,7 +215,7 @@ and its present result.
    * - F10
      - Q from the −3 dB bandwidth 1.05 to 1.33 against Q = 1
      - minor
-     - the Z copies are 7/8 of their X-stage devices finger for finger (the 2 kHz-only NMOS copy 15 of 16 fingers), and the replica is a quarter of MN in the 2 kHz range and an eighth in the 20 kHz range
+     - the Z copies are 7/8 of their X-stage devices finger for finger (the 2 kHz-only NMOS copy 15 of 16 fingers), and the replica is a quarter of MN in the 2 kHz range and an eighth in the 20 kHz range (design note 24)
      - rows q_2k, q_20k (0.85 to 1.2 at every corner)
      - met: Q 1.00 to 1.04 (2 kHz) and 1.05 to 1.18 (20 kHz) over the corners
    * - F11

@@ -107,7 +107,7 @@ doc/plots/layout.png.
 
 The resistors are a series composite of res_xhigh_po and res_high_po whose temperature
 coefficients cancel, so that the RC pole stays inside ±30 % at the extreme corners
-without trimming (doc/design-notes.md, note 10).
+without trimming (design notes, "Band-pass centre out of the window at ss and ff").
 
 In the 2 kHz range the banks tie to VSS, so only the base capacitor meets VBP and VHP:
 band-pass and high-pass gain is then about 20 dB lower (band-pass peak −21.1 dB at tt
