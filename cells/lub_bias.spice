@@ -70,8 +70,8 @@ XMBR   PD IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 p
 * range-scaled NMOS line
 * W/L 4, 4/3 of XMBP: 3.0 or 30 nA at tt
 XMNP   NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* two units of the gate-line sink's size (w=4 l=4), so that the sink is exactly half:
-* 0.25 V (3.0 nA) or 0.32 V (30 nA) at tt
+* W/L 2 diode of two units (w=4 l=4): 0.25 V (3.0 nA) or 0.32 V (30 nA) at tt; the
+* follower's gate-line sink copies 3/16 of it
 XMBN1  NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMBN2  NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
