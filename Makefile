@@ -30,9 +30,11 @@ tables: $(STAMP)
 sim: $(STAMP) layout
 	$(PYTHON) tools/sim.py $(RANGE) $(CORNER)
 
-# ---- measurement tests, the drawn core, sign-off of every configuration, what is open
+# ---- measurement tests, the model, the drawn core, sign-off of every configuration,
+# what is open
 test: $(STAMP)
 	$(PYTHON) -m pytest tests -q
+	$(MAKE) --no-print-directory model
 	$(MAKE) --no-print-directory layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -82,8 +84,16 @@ pex: layout
 		echo "extracted core, range $$rng: $$(grep "^bp $(CORNER) rng=$$rng" $$out.log)"; \
 	done; exit $$status
 
+# ---- the behavioural model, compiled by OpenVAF; the bench `model` fits its parameters
+model: build/model/lubfilter.osdi
+
+build/model/lubfilter.osdi: model/lubfilter.va
+	@command -v openvaf >/dev/null 2>&1 || { echo "model: openvaf is not on PATH" >&2; exit 1; }
+	@mkdir -p build/model
+	openvaf -o $@ model/lubfilter.va
+
 # ---- views not built yet
-model sweeps:
+sweeps:
 	@echo "$@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:

@@ -48,13 +48,16 @@ module lubfilter(VDD, VSS, IBIAS, RANGE, VLP, VBP, VHP, VOUT);
     parameter real cbp       = 0.1e-12   from [0:inf);   // F, VBP to VSS, C1's bottom plate
     parameter real chp       = 0.1e-12   from [0:inf);   // F, VHP to VSS, C2's bottom plate
 
-    // ---- follower loop: X = A(s) (v_t - X) through ro, A(s) = a0 / ((1 + s tau1)(1 + s tau2))
+    // ---- follower loop: X = A(s) (v_t - X) through ro,
+    //      A(s) = a0 (1 + s tauz) / ((1 + s tau1)(1 + s tau2))
     parameter real a0_s      = 35        from (0:inf);   // loop gain at DC
     parameter real a0_f      = 35        from (0:inf);
     parameter real tau1_s    = 2.6e-4    from (0:inf);   // s, first loop pole
     parameter real tau1_f    = 2.6e-5    from (0:inf);
     parameter real tau2_s    = 3.8e-6    from (0:inf);   // s, second loop pole
     parameter real tau2_f    = 3.8e-7    from (0:inf);
+    parameter real tauz_s    = 0         from [0:inf);   // s, loop zero
+    parameter real tauz_f    = 0         from [0:inf);
     parameter real ro_s      = 3e6       from (0:inf);   // ohm, X stage output resistance
     parameter real ro_f      = 3e6       from (0:inf);
     parameter real cx_s      = 50e-15    from [0:inf);   // F, X node
@@ -72,11 +75,16 @@ module lubfilter(VDD, VSS, IBIAS, RANGE, VLP, VBP, VHP, VOUT);
     parameter real cpx_s     = 0.3e-12;                  // F, P to X (the bootstrapped body)
     parameter real cpx_f     = 0.3e-12;
 
-    // ---- supply: X's input-referred shift and P's current per volt of VDD
+    // ---- supply: X's input-referred shift kdd + s kdd1 and P's current gpd + s cpd per
+    //      volt of VDD
     parameter real kdd_s     = 0;                        // V/V
     parameter real kdd_f     = 0;
+    parameter real kdd1_s    = 0;                        // s
+    parameter real kdd1_f    = 0;
     parameter real gpd_s     = 0;                        // S
     parameter real gpd_f     = 0;
+    parameter real cpd_s     = 0;                        // F
+    parameter real cpd_f     = 0;
     parameter real idd_s     = 66e-9     from [0:inf);   // A, supply current at IBIAS = ib0
     parameter real idd_f     = 230e-9    from [0:inf);
     parameter real ib0       = 5e-9      from (0:inf);   // A, IBIAS of the fit
@@ -85,17 +93,49 @@ module lubfilter(VDD, VSS, IBIAS, RANGE, VLP, VBP, VHP, VOUT);
 
     // ---- large signal over P from VSS to VDD, u = (V(P) - vcm0) / (vdd0/2) held to [-1, 1]:
     //      X with no load = sum gx_k u^k; current into P with X unloaded = sum gi_k u^k
-    parameter real gx0_s = 0.3, gx1_s = 0.3, gx2_s = 0, gx3_s = 0, gx4_s = 0, gx5_s = 0,
-                   gx6_s = 0, gx7_s = 0, gx8_s = 0, gx9_s = 0;                 // V
-    parameter real gx0_f = 0.3, gx1_f = 0.3, gx2_f = 0, gx3_f = 0, gx4_f = 0, gx5_f = 0,
-                   gx6_f = 0, gx7_f = 0, gx8_f = 0, gx9_f = 0;                 // V
-    parameter real gi0_s = 0, gi1_s = 0, gi2_s = 0, gi3_s = 0, gi4_s = 0, gi5_s = 0,
-                   gi6_s = 0, gi7_s = 0, gi8_s = 0, gi9_s = 0;                 // A
-    parameter real gi0_f = 0, gi1_f = 0, gi2_f = 0, gi3_f = 0, gi4_f = 0, gi5_f = 0,
-                   gi6_f = 0, gi7_f = 0, gi8_f = 0, gi9_f = 0;                 // A
+    parameter real gx0_s     = 0.3;                    // V, u^0 term of X with no load
+    parameter real gx1_s     = 0.3;                    // V
+    parameter real gx2_s     = 0;                      // V
+    parameter real gx3_s     = 0;                      // V
+    parameter real gx4_s     = 0;                      // V
+    parameter real gx5_s     = 0;                      // V
+    parameter real gx6_s     = 0;                      // V
+    parameter real gx7_s     = 0;                      // V
+    parameter real gx8_s     = 0;                      // V
+    parameter real gx9_s     = 0;                      // V
+    parameter real gx0_f     = 0.3;                    // V, u^0 term of X with no load
+    parameter real gx1_f     = 0.3;                    // V
+    parameter real gx2_f     = 0;                      // V
+    parameter real gx3_f     = 0;                      // V
+    parameter real gx4_f     = 0;                      // V
+    parameter real gx5_f     = 0;                      // V
+    parameter real gx6_f     = 0;                      // V
+    parameter real gx7_f     = 0;                      // V
+    parameter real gx8_f     = 0;                      // V
+    parameter real gx9_f     = 0;                      // V
+    parameter real gi0_s     = 0;                      // A, u^0 term of current into P, X unloaded
+    parameter real gi1_s     = 0;                      // A
+    parameter real gi2_s     = 0;                      // A
+    parameter real gi3_s     = 0;                      // A
+    parameter real gi4_s     = 0;                      // A
+    parameter real gi5_s     = 0;                      // A
+    parameter real gi6_s     = 0;                      // A
+    parameter real gi7_s     = 0;                      // A
+    parameter real gi8_s     = 0;                      // A
+    parameter real gi9_s     = 0;                      // A
+    parameter real gi0_f     = 0;                      // A, u^0 term of current into P, X unloaded
+    parameter real gi1_f     = 0;                      // A
+    parameter real gi2_f     = 0;                      // A
+    parameter real gi3_f     = 0;                      // A
+    parameter real gi4_f     = 0;                      // A
+    parameter real gi5_f     = 0;                      // A
+    parameter real gi6_f     = 0;                      // A
+    parameter real gi7_f     = 0;                      // A
+    parameter real gi8_f     = 0;                      // A
+    parameter real gi9_f     = 0;                      // A
 
     real fast_range, dt25, dt30, r1, r2;
-    real a0, tau1, tau2, ro, cx, alpha, taua, cpc, cpx, kdd, gpd, bias;
+    real a0, tau1, tau2, tauz, ro, cx, alpha, taua, cpc, cpx, kdd, kdd1, gpd, cpd, bias;
     real u, vx_open, ip_open, v_target, i_out;
 
     analog begin
@@ -105,6 +145,7 @@ module lubfilter(VDD, VSS, IBIAS, RANGE, VLP, VBP, VHP, VOUT);
         a0    = `PICK(a0_s, a0_f);
         tau1  = `PICK(tau1_s, tau1_f);
         tau2  = `PICK(tau2_s, tau2_f);
+        tauz  = `PICK(tauz_s, tauz_f);
         ro    = `PICK(ro_s, ro_f);
         cx    = `PICK(cx_s, cx_f);
         alpha = `PICK(alpha_s, alpha_f);
@@ -113,6 +154,8 @@ module lubfilter(VDD, VSS, IBIAS, RANGE, VLP, VBP, VHP, VOUT);
         cpx   = `PICK(cpx_s, cpx_f);
         kdd   = `PICK(kdd_s, kdd_f);
         gpd   = `PICK(gpd_s, gpd_f);
+        kdd1  = `PICK(kdd1_s, kdd1_f);
+        cpd   = `PICK(cpd_s, cpd_f);
 
         // ---- resistors with the poly's temperature law
         dt25 = $temperature - `P_CELSIUS0 - 25;
@@ -147,9 +190,10 @@ module lubfilter(VDD, VSS, IBIAS, RANGE, VLP, VBP, VHP, VOUT);
 
         // ---- follower loop: the target is scaled by (1 + 1/a0) so that X with no load
         //      equals vx_open; X's impedance is then ro / (1 + A(s)), R_X + sL_X at low f
-        v_target = (1 + 1 / a0) * (vx_open + kdd * (V(VDD, VSS) - vdd0));
+        v_target = (1 + 1 / a0) * (vx_open + kdd * (V(VDD, VSS) - vdd0)
+                                    + kdd1 * ddt(V(VDD, VSS)));
         I(e, VSS) <+ V(e, VSS) - a0 * (v_target - V(x, VSS)) + tau1 * ddt(V(e, VSS));
-        I(h, VSS) <+ V(h, VSS) - V(e, VSS) + tau2 * ddt(V(h, VSS));
+        I(h, VSS) <+ V(h, VSS) - V(e, VSS) - tauz * ddt(V(e, VSS)) + tau2 * ddt(V(h, VSS));
         i_out = V(h, x) / ro;
         I(VSS, x) <+ i_out;
         I(x, VSS) <+ cx * ddt(V(x, VSS));
@@ -160,7 +204,8 @@ module lubfilter(VDD, VSS, IBIAS, RANGE, VLP, VBP, VHP, VOUT);
         I(p, VSS)  <+ -alpha * 1e-6 * V(zq, VSS);
 
         // ---- P port's own current: DC from the transfer, capacitance, supply path
-        I(p, VSS) <+ ip_open + cpc * ddt(V(p, VSS)) + gpd * (V(VDD, VSS) - vdd0);
+        I(p, VSS) <+ ip_open + cpc * ddt(V(p, VSS)) + gpd * (V(VDD, VSS) - vdd0)
+                  + cpd * ddt(V(VDD, VSS));
         I(p, x)   <+ cpx * ddt(V(p, x));
 
         // ---- bias input and supply current, scaled with the reference drawn

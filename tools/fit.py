@@ -37,6 +37,10 @@ RANGE_SUFFIX = {0: "s", 1: "f"}
 LOOP_BAND = (0.01, 10.0)        # follower loop: Y_xx, Y_xy, through the loop's resonance
 ALPHA_BAND = (0.01, 3.0)
 PORT_BAND = (0.1, 4.0)          # capacitances of P, X and the passives
+# bounds of the loop fit, in log: a0, tau1, tau2, ro, cx, tauz
+LOOP_LOWER = np.log([1.0, 1e-12, 1e-13, 1e3, 1e-18, 1e-15])
+LOOP_UPPER = np.log([1e5, 1.0, 1.0, 1e12, 1e-9, 1.0])
+SUPPLY_BAND = (0.0, 1.0)        # supply paths, up to the rejection's point at f_nom/2
 AC_SPAN_HZ = (1.0, 1e7)
 DC_STEP_V = 0.0025
 DC_DEGREE = 9                   # Chebyshev degree of the DC transfers over VSS to VDD
@@ -88,10 +92,10 @@ def last_plot(folder, name):
 
 
 def vector(plot, name):
-    values = plot.find(name)
-    if values is None:
-        raise FitError("%s: no vector %s" % (plot.plotname, name))
-    return np.atleast_1d(np.asarray(values))
+    try:
+        return np.atleast_1d(np.asarray(plot.vector(name)))
+    except rawfile.RawError as error:
+        raise FitError(str(error))
 
 
 # ---- block decks
@@ -214,6 +218,17 @@ def capacitance(omega, admittance):
     return c, float(np.mean(admittance.real))
 
 
+def fit_linear(s, values):
+    """Real a, b of a + s b, least squares in relative error."""
+    weight = 1 / np.abs(values)
+    matrix = np.vstack([np.ones_like(s), s]).T * weight[:, None]
+    target = values * weight
+    stacked = np.vstack([matrix.real, matrix.imag])
+    solution, *_ = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]),
+                                   rcond=None)
+    return float(solution[0]), float(solution[1])
+
+
 def fit_transfer(vdd, p, values):
     """Power coefficients in u = (V(P) - VDD/2) / (VDD/2) of a Chebyshev fit."""
     u = (p - vdd / 2) / (vdd / 2)
@@ -227,15 +242,15 @@ def fit_transfer(vdd, p, values):
 
 
 def loop_model(theta, s, beta0):
-    a0, tau1, tau2, ro, cx = np.exp(theta)
-    gain = a0 / ((1 + s * tau1) * (1 + s * tau2))
+    a0, tau1, tau2, ro, cx, tauz = np.exp(theta)
+    gain = a0 * (1 + s * tauz) / ((1 + s * tau1) * (1 + s * tau2))
     yxx = (1 + gain) / ro + s * cx
     yxy = -gain * (1 + 1 / a0) * beta0 / ro
     return yxx, yxy, gain
 
 
 def fit_loop(frequency, yxx, yxy, beta0, rng):
-    """a0, tau1, tau2, ro, cx of the follower loop from the X port's admittances."""
+    """a0, tau1, tau2, ro, cx, tauz of the follower loop from the X port's admittances."""
     inside = band(frequency, rng, LOOP_BAND)
     f, gxx, gxy = frequency[inside], yxx[inside], yxy[inside]
     s = 2j * math.pi * f
@@ -251,12 +266,15 @@ def fit_loop(frequency, yxx, yxy, beta0, rng):
     best = None
     for a0 in (3.0, 10.0, 30.0, 100.0, 300.0):
         for split in (3.0, 10.0, 30.0, 100.0):
-            tau1 = tau_sum * split / (1 + split)
-            tau2 = tau_sum / (1 + split)
-            start = np.log([a0, tau1, tau2, rx * (1 + a0), 50e-15])
-            result = least_squares(residual, start, method="lm", max_nfev=4000)
-            if best is None or result.cost < best.cost:
-                best = result
+            for zero in (1e-6, 0.1):
+                tau1 = tau_sum * split / (1 + split)
+                tau2 = tau_sum / (1 + split)
+                start = np.log(np.clip([a0, tau1, tau2, rx * (1 + a0), 50e-15, tau2 * zero],
+                                       np.exp(LOOP_LOWER) * 1.01, np.exp(LOOP_UPPER) * 0.99))
+                result = least_squares(residual, start, method="trf",
+                                       bounds=(LOOP_LOWER, LOOP_UPPER), max_nfev=4000)
+                if best is None or result.cost < best.cost:
+                    best = result
     rms = float(np.sqrt(np.mean(best.fun ** 2)))
     return np.exp(best.x), rms
 
@@ -317,7 +335,7 @@ def fit_range(env, rng):
     y = {name: vector(ac, name) for name in
          ("yyy", "yxy", "yzy", "yyx", "yxx", "yzx", "yyz", "yxz", "yzz", "yyd", "yxd", "yzd")}
     theta, rms_loop = fit_loop(frequency, y["yxx"], y["yxy"], beta0, rng)
-    a0, tau1, tau2, ro, cx = theta
+    a0, tau1, tau2, ro, cx, tauz = theta
     alpha, taua, rms_alpha = fit_alpha(frequency, y["yzx"], theta, beta0, rng)
 
     s = 2j * math.pi * frequency
@@ -331,15 +349,15 @@ def fit_range(env, rng):
     # P to VSS: Y and Z tied, the conveyed current taken out
     own = y["yyy"] + y["yyz"] + y["yzz"] + y["yzy"] - mirror * yxy_m
     cpc = capacitance(omega, own[ports])[0] - cpx
-    # supply, at f_nom/2
-    psr = int(np.argmin(np.abs(frequency - measure.PSR_POINT * fnom)))
-    kdd = float((beta0 * y["yxd"][psr] / yxy_m[psr]).real)
-    gpd = float((y["yyd"][psr] + y["yzd"][psr] - mirror[psr] * yxy_m[psr] * kdd / beta0).real)
+    # supply: X's input-referred shift k0 + s k1, P's own current g0 + s c, fitted below f_nom
+    sup = band(frequency, rng, SUPPLY_BAND)
+    kdd, kdd1 = fit_linear(s[sup], (beta0 * y["yxd"] / y["yxy"])[sup])
+    gpd, cpd = fit_linear(s[sup], (y["yyd"] + y["yzd"] - mirror * y["yxd"])[sup])
 
     params = {
-        "a0": a0, "tau1": tau1, "tau2": tau2, "ro": ro, "cx": cx,
+        "a0": a0, "tau1": tau1, "tau2": tau2, "tauz": tauz, "ro": ro, "cx": cx,
         "alpha": alpha, "taua": taua, "cpc": max(cpc, 0.0), "cpx": cpx,
-        "kdd": kdd, "gpd": gpd, "idd": idd_bias + idd_ccii,
+        "kdd": kdd, "kdd1": kdd1, "gpd": gpd, "cpd": cpd, "idd": idd_bias + idd_ccii,
     }
     for k in range(DC_DEGREE + 1):
         params["gx%d" % k] = gx[k]
