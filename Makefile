@@ -92,9 +92,11 @@ build/model/lubfilter.osdi: model/lubfilter.va
 	@mkdir -p build/model
 	openvaf -o $@ model/lubfilter.va
 
-# ---- views not built yet
-sweeps:
-	@echo "$@: not built yet (see signoff/pending)" >&2; exit 1
+# ---- THD against amplitude on the model fitted at each corner, with the transistor
+# points at 300 and 400 mVpp: build/sweeps/*.csv, doc/plots/thd_amplitude.png
+sweeps: $(STAMP) model layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/sweeps.py
 
 clean:
 	rm -rf build

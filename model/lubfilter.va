@@ -63,6 +63,26 @@ module lubfilter(VDD, VSS, IBIAS, RANGE, VLP, VBP, VHP, VOUT);
     parameter real cx_s      = 50e-15    from [0:inf);   // F, X node
     parameter real cx_f      = 50e-15    from [0:inf);
 
+    // ---- the X port under load: R_X and L_X scale with rho(u) = 1 + sum rxp_k u^k, and X
+    //      moves by rx2 (i/inl)^2 + rx3 (i/inl)^3 for a current i into X
+    parameter real inl       = 10e-9     from (0:inf);   // A, current scale
+    parameter real rxp1_s    = 0;                      // 1, u^1 term of rho
+    parameter real rxp2_s    = 0;                      // 1
+    parameter real rxp3_s    = 0;                      // 1
+    parameter real rxp4_s    = 0;                      // 1
+    parameter real rxp5_s    = 0;                      // 1
+    parameter real rxp6_s    = 0;                      // 1
+    parameter real rxp1_f    = 0;                      // 1, u^1 term of rho
+    parameter real rxp2_f    = 0;                      // 1
+    parameter real rxp3_f    = 0;                      // 1
+    parameter real rxp4_f    = 0;                      // 1
+    parameter real rxp5_f    = 0;                      // 1
+    parameter real rxp6_f    = 0;                      // 1
+    parameter real rx2_s     = 0;                      // V
+    parameter real rx3_s     = 0;                      // V
+    parameter real rx2_f     = 0;                      // V
+    parameter real rx3_f     = 0;                      // V
+
     // ---- Z mirror: I(Z) = alpha I(X) / (1 + s taua)
     parameter real alpha_s   = 0.9;
     parameter real alpha_f   = 0.9;
@@ -92,7 +112,10 @@ module lubfilter(VDD, VSS, IBIAS, RANGE, VLP, VBP, VHP, VOUT);
     parameter real nib       = 1.3       from (0:inf);   // slope factor of the IBIAS diode
 
     // ---- large signal over P from VSS to VDD, u = (V(P) - vcm0) / (vdd0/2) held to [-1, 1]:
-    //      X with no load = sum gx_k u^k; current into P with X unloaded = sum gi_k u^k
+    //      X with no load = sum gx_k u^k (k = 0 to 13);
+    //      current into P with X unloaded = gi0 + gi1 u + gi2 u^2 + gi3 u^3
+    //          - il (exp(-V(P)/vl) - 1) + ih (exp(-V(VDD,P)/vh) - 1)
+    //      the last two terms are the junctions that conduct as P nears a rail
     parameter real gx0_s     = 0.3;                    // V, u^0 term of X with no load
     parameter real gx1_s     = 0.3;                    // V
     parameter real gx2_s     = 0;                      // V
@@ -103,6 +126,10 @@ module lubfilter(VDD, VSS, IBIAS, RANGE, VLP, VBP, VHP, VOUT);
     parameter real gx7_s     = 0;                      // V
     parameter real gx8_s     = 0;                      // V
     parameter real gx9_s     = 0;                      // V
+    parameter real gx10_s    = 0;                      // V
+    parameter real gx11_s    = 0;                      // V
+    parameter real gx12_s    = 0;                      // V
+    parameter real gx13_s    = 0;                      // V
     parameter real gx0_f     = 0.3;                    // V, u^0 term of X with no load
     parameter real gx1_f     = 0.3;                    // V
     parameter real gx2_f     = 0;                      // V
@@ -113,30 +140,30 @@ module lubfilter(VDD, VSS, IBIAS, RANGE, VLP, VBP, VHP, VOUT);
     parameter real gx7_f     = 0;                      // V
     parameter real gx8_f     = 0;                      // V
     parameter real gx9_f     = 0;                      // V
-    parameter real gi0_s     = 0;                      // A, u^0 term of current into P, X unloaded
+    parameter real gx10_f    = 0;                      // V
+    parameter real gx11_f    = 0;                      // V
+    parameter real gx12_f    = 0;                      // V
+    parameter real gx13_f    = 0;                      // V
+    parameter real gi0_s     = 0;                      // A, u^0 term of P's current
     parameter real gi1_s     = 0;                      // A
     parameter real gi2_s     = 0;                      // A
     parameter real gi3_s     = 0;                      // A
-    parameter real gi4_s     = 0;                      // A
-    parameter real gi5_s     = 0;                      // A
-    parameter real gi6_s     = 0;                      // A
-    parameter real gi7_s     = 0;                      // A
-    parameter real gi8_s     = 0;                      // A
-    parameter real gi9_s     = 0;                      // A
-    parameter real gi0_f     = 0;                      // A, u^0 term of current into P, X unloaded
+    parameter real il_s      = 1e-12     from [0:inf);   // A, junction towards VSS
+    parameter real vl_s      = 0.03      from (0:inf);   // V, its voltage scale
+    parameter real ih_s      = 1e-12     from [0:inf);   // A, junction towards VDD
+    parameter real vh_s      = 0.03      from (0:inf);   // V, its voltage scale
+    parameter real gi0_f     = 0;                      // A, u^0 term of P's current
     parameter real gi1_f     = 0;                      // A
     parameter real gi2_f     = 0;                      // A
     parameter real gi3_f     = 0;                      // A
-    parameter real gi4_f     = 0;                      // A
-    parameter real gi5_f     = 0;                      // A
-    parameter real gi6_f     = 0;                      // A
-    parameter real gi7_f     = 0;                      // A
-    parameter real gi8_f     = 0;                      // A
-    parameter real gi9_f     = 0;                      // A
+    parameter real il_f      = 1e-12     from [0:inf);   // A, junction towards VSS
+    parameter real vl_f      = 0.03      from (0:inf);   // V, its voltage scale
+    parameter real ih_f      = 1e-12     from [0:inf);   // A, junction towards VDD
+    parameter real vh_f      = 0.03      from (0:inf);   // V, its voltage scale
 
     real fast_range, dt25, dt30, r1, r2;
     real a0, tau1, tau2, tauz, ro, cx, alpha, taua, cpc, cpx, kdd, kdd1, gpd, cpd, bias;
-    real u, vx_open, ip_open, v_target, i_out;
+    real u, rho, i_in, vx_open, ip_open, v_target, i_out;
 
     analog begin
         // ---- range
@@ -179,22 +206,39 @@ module lubfilter(VDD, VSS, IBIAS, RANGE, VLP, VBP, VHP, VOUT);
         // ---- follower, large signal: Y-to-X transfer and P's current, X unloaded
         u = (V(p, VSS) - vcm0) / (0.5 * vdd0);
         u = min(max(u, -1), 1);
-        vx_open = `PICK(gx0_s, gx0_f) + u * (`PICK(gx1_s, gx1_f) + u * (`PICK(gx2_s, gx2_f)
-                + u * (`PICK(gx3_s, gx3_f) + u * (`PICK(gx4_s, gx4_f) + u * (`PICK(gx5_s, gx5_f)
-                + u * (`PICK(gx6_s, gx6_f) + u * (`PICK(gx7_s, gx7_f) + u * (`PICK(gx8_s, gx8_f)
-                + u * `PICK(gx9_s, gx9_f)))))))));
+        vx_open = `PICK(gx13_s, gx13_f);                     // Horner, from u^13 down
+        vx_open = `PICK(gx12_s, gx12_f) + u * vx_open;
+        vx_open = `PICK(gx11_s, gx11_f) + u * vx_open;
+        vx_open = `PICK(gx10_s, gx10_f) + u * vx_open;
+        vx_open = `PICK(gx9_s, gx9_f) + u * vx_open;
+        vx_open = `PICK(gx8_s, gx8_f) + u * vx_open;
+        vx_open = `PICK(gx7_s, gx7_f) + u * vx_open;
+        vx_open = `PICK(gx6_s, gx6_f) + u * vx_open;
+        vx_open = `PICK(gx5_s, gx5_f) + u * vx_open;
+        vx_open = `PICK(gx4_s, gx4_f) + u * vx_open;
+        vx_open = `PICK(gx3_s, gx3_f) + u * vx_open;
+        vx_open = `PICK(gx2_s, gx2_f) + u * vx_open;
+        vx_open = `PICK(gx1_s, gx1_f) + u * vx_open;
+        vx_open = `PICK(gx0_s, gx0_f) + u * vx_open;
         ip_open = `PICK(gi0_s, gi0_f) + u * (`PICK(gi1_s, gi1_f) + u * (`PICK(gi2_s, gi2_f)
-                + u * (`PICK(gi3_s, gi3_f) + u * (`PICK(gi4_s, gi4_f) + u * (`PICK(gi5_s, gi5_f)
-                + u * (`PICK(gi6_s, gi6_f) + u * (`PICK(gi7_s, gi7_f) + u * (`PICK(gi8_s, gi8_f)
-                + u * `PICK(gi9_s, gi9_f)))))))));
+                + u * `PICK(gi3_s, gi3_f)))
+                - `PICK(il_s, il_f) * (limexp(-V(p, VSS) / `PICK(vl_s, vl_f)) - 1)
+                + `PICK(ih_s, ih_f) * (limexp(-V(VDD, p) / `PICK(vh_s, vh_f)) - 1);
 
         // ---- follower loop: the target is scaled by (1 + 1/a0) so that X with no load
         //      equals vx_open; X's impedance is then ro / (1 + A(s)), R_X + sL_X at low f
+        rho = 1 + u * (`PICK(rxp1_s, rxp1_f) + u * (`PICK(rxp2_s, rxp2_f)
+            + u * (`PICK(rxp3_s, rxp3_f) + u * (`PICK(rxp4_s, rxp4_f)
+            + u * (`PICK(rxp5_s, rxp5_f) + u * `PICK(rxp6_s, rxp6_f))))));
+        rho = max(rho, 0.2);
+        i_in = -V(h, x) / (ro * rho);
         v_target = (1 + 1 / a0) * (vx_open + kdd * (V(VDD, VSS) - vdd0)
-                                    + kdd1 * ddt(V(VDD, VSS)));
+                                    + kdd1 * ddt(V(VDD, VSS))
+                                    + `PICK(rx2_s, rx2_f) * (i_in / inl) * (i_in / inl)
+                                    + `PICK(rx3_s, rx3_f) * pow(i_in / inl, 3));
         I(e, VSS) <+ V(e, VSS) - a0 * (v_target - V(x, VSS)) + tau1 * ddt(V(e, VSS));
         I(h, VSS) <+ V(h, VSS) - V(e, VSS) - tauz * ddt(V(e, VSS)) + tau2 * ddt(V(h, VSS));
-        i_out = V(h, x) / ro;
+        i_out = V(h, x) / (ro * rho);
         I(VSS, x) <+ i_out;
         I(x, VSS) <+ cx * ddt(V(x, VSS));
 

@@ -137,6 +137,13 @@ def test_bp_biquad_centre():
     assert abs(result["q"] / 2.0 - 1) < 0.02
 
 
+def test_hp_gain_at_ten_f_nom():
+    # 0.1 s^2 / (1 + s + s^2) at 10 f_nom, from a sweep of 100 points a decade
+    s = 10j
+    expected = 20 * math.log10(abs(0.1 * s * s / (1 + s + s * s)))
+    assert near(figures("hp", "hp_known")["gain_db"], expected, 0.01)
+
+
 def test_lp_biquad_gain():
     # f_nom/10 = 200 Hz on the 2 kHz range; ASCII complex file
     expected = lowpass_db(200.0, 1873.0, 2.0)

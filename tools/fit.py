@@ -4,13 +4,13 @@
 # ======================================================================
 """python3 tools/fit.py   (the command bench `model` of signoff/lubfilter.toml)
 
-At the corner that signoff sets (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD,
-SIGNOFF_RNG, SIGNOFF_CORNER), simulates the conveyor (lub_bias and lub_ccii, the latter
-extracted when drawn) and the passive network lub_rc in both ranges, fits the parameters
-of model/lubfilter.va, then runs the band-pass, low-pass and supply benches on the
-transistors and on the model in the range SIGNOFF_RNG and prints the model's errors and
-the conveyor's own figures as 'name = number'. The fitted .model card is written to
-SIGNOFF_DIR and to build/model/fit/CORNER.mod. Exits 1 when a simulation or a fit fails.
+At the corner and range that signoff sets (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
+SIGNOFF_VDD, SIGNOFF_RNG, SIGNOFF_CORNER), simulates the conveyor (lub_bias and lub_ccii,
+the latter extracted when drawn) and the passive network lub_rc, fits the parameters of
+model/lubfilter.va for that range, then runs the band-pass, low-pass and supply benches on
+the transistors and on the model and prints the model's errors and the conveyor's own
+figures as 'name = number'. The fitted .model card is written to SIGNOFF_DIR and to
+build/model/fit/CORNER_rng_R.mod. Exits 1 when a simulation or a fit fails.
 """
 
 import math
@@ -40,10 +40,17 @@ PORT_BAND = (0.1, 4.0)          # capacitances of P, X and the passives
 # bounds of the loop fit, in log: a0, tau1, tau2, ro, cx, tauz
 LOOP_LOWER = np.log([1.0, 1e-12, 1e-13, 1e3, 1e-18, 1e-15])
 LOOP_UPPER = np.log([1e5, 1.0, 1.0, 1e12, 1e-9, 1.0])
+X_TEST_A = 5e-9                # current into X for R_X against V(P)
+X_SPAN_A = 20e-9                # X current swept for the X voltage's curvature
+INL_A = 10e-9                   # current scale of the model's rx2, rx3
+RHO_SPAN = 0.9                  # R_X(P) fitted over |u| <= 0.9
+RHO_DEGREE = 6
+LOAD_STEP_V = 0.02              # each point of the loaded sweep needs gmin stepping
 SUPPLY_BAND = (0.0, 1.0)        # supply paths, up to the rejection's point at f_nom/2
 AC_SPAN_HZ = (1.0, 1e7)
-DC_STEP_V = 0.0025
-DC_DEGREE = 9                   # Chebyshev degree of the DC transfers over VSS to VDD
+DC_STEP_V = 0.005
+DC_DEGREE = 13                  # Chebyshev degree of X's DC transfer over VSS to VDD
+LEAK_FLOOR_A = 2e-12            # P's current is fitted in relative error above this floor
 TRANSFER_RMS_MAX_V = 0.5e-3     # fit of X's DC transfer
 BENCHES = ("bp", "lp", "psr")
 
@@ -144,6 +151,51 @@ write dc.raw vx ip
     return deck
 
 
+def load_deck(env, rng):
+    """The X port under load: two copies with +-X_TEST_A into X while Y and Z follow a swept
+    P (R_X against V(P)), and one copy at VDD/2 with a swept current into X."""
+    vdd, vcm = env["vdd"], env["vdd"] / 2
+    deck = head("model fit: the X port under load", env)
+    # X4 rests on 1 GOhm to VCM for the operating point; it takes 20 pA at the sweep's ends
+    deck += ("Vvdd vdd 0 %g\nVp p 0 %g\nVcm cm 0 %g\nIx4 0 x4 0\nRx4 x4 cm 1g\n"
+             % (vdd, vcm, vcm))
+    for k, current in ((2, X_TEST_A), (3, -X_TEST_A)):
+        deck += "Ey%d y%d 0 p 0 1\nIx%d 0 x%d %g\n" % (k, k, k, k, current)
+        deck += conveyor(k, vdd, rng * vdd, "vdd", "y%d" % k, "x%d" % k, "y%d" % k)
+    deck += conveyor(4, vdd, rng * vdd, "vdd", "cm", "x4", "cm")
+    deck += ".nodeset v(x2)=%g v(x3)=%g v(x4)=%g\n" % (vcm, vcm, vcm)
+    deck += """.control
+set num_threads=1
+dc vp %g %g %g
+let rx = (v(x2) - v(x3)) / %g
+write rxp.raw rx
+dc ix4 %g %g %g
+let vx = v(x4)
+write rxi.raw vx
+.endc
+.end
+""" % (vcm * (1 - RHO_SPAN), vcm * (1 + RHO_SPAN) + LOAD_STEP_V / 2, LOAD_STEP_V, 2 * X_TEST_A,
+       -X_SPAN_A, X_SPAN_A * 1.0001, X_SPAN_A / 5)
+    return deck
+
+
+def fit_load(vdd, inl, p, rx, current, vx):
+    """rho(u) = R_X(P) / R_X(VDD/2) as power coefficients rxp1..rxp6 of u over |u| <= RHO_SPAN,
+    and the X voltage's square and cube terms in the X current over +-X_SPAN_A."""
+    u = (p - vdd / 2) / (vdd / 2)
+    inside = np.abs(u) <= RHO_SPAN
+    r_mid = float(np.interp(vdd / 2, p, rx))
+    series = np.polynomial.chebyshev.Chebyshev.fit(u[inside], rx[inside] / r_mid, RHO_DEGREE,
+                                                   domain=[-1, 1])
+    rho = np.polynomial.chebyshev.cheb2poly(series.coef)
+    rho = list(rho) + [0.0] * (RHO_DEGREE + 1 - len(rho))
+    x = current / inl
+    cubic = np.polynomial.polynomial.polyfit(x, vx, 3)
+    params = {"rxp%d" % k: rho[k] / rho[0] for k in range(1, RHO_DEGREE + 1)}
+    params.update({"rx2": float(cubic[2]), "rx3": float(cubic[3])})
+    return params
+
+
 def ac_deck(env, rng, vx0):
     """Three-port admittances of the conveyor (each port driven, the others held) and
     the ports' currents per volt of VDD."""
@@ -227,6 +279,36 @@ def fit_linear(s, values):
     solution, *_ = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]),
                                    rcond=None)
     return float(solution[0]), float(solution[1])
+
+
+def leakage(theta, vdd, p):
+    """P's current: a cubic in u and the two rails' junctions, exponential in the distance
+    of P to VSS and to VDD (the parameters gi0 to gi3, il, vl, ih, vh of the model)."""
+    gi0, gi1, gi2, gi3, log_il, vl, log_ih, vh = theta
+    u = (p - vdd / 2) / (vdd / 2)
+    return (gi0 + u * (gi1 + u * (gi2 + u * gi3)) - math.exp(log_il) * np.expm1(-p / vl)
+            + math.exp(log_ih) * np.expm1((p - vdd) / vh))
+
+
+def fit_leakage(vdd, p, current):
+    """gi0..gi3, il, vl, ih, vh of P's current over VSS to VDD; rms relative error."""
+    def residual(theta):
+        return (leakage(theta, vdd, p) - current) / (np.abs(current) + LEAK_FLOOR_A)
+
+    lower = [-1e-6] * 4 + [-60.0, 0.003, -60.0, 0.003]
+    upper = [1e-6] * 4 + [0.0, 0.5, 0.0, 0.5]
+    best = None
+    for vl in (0.01, 0.03, 0.08):
+        for vh in (0.01, 0.03, 0.08):
+            start = [0.0] * 4 + [math.log(abs(current[0]) + 1e-12), vl,
+                                 math.log(abs(current[-1]) + 1e-12), vh]
+            result = least_squares(residual, start, method="trf", bounds=(lower, upper),
+                                   x_scale=[1e-9] * 4 + [1.0, 0.01, 1.0, 0.01], max_nfev=5000)
+            if best is None or result.cost < best.cost:
+                best = result
+    gi0, gi1, gi2, gi3, log_il, vl, log_ih, vh = best.x
+    return ({"gi0": gi0, "gi1": gi1, "gi2": gi2, "gi3": gi3, "il": math.exp(log_il), "vl": vl,
+             "ih": math.exp(log_ih), "vh": vh}, float(np.sqrt(np.mean(best.fun ** 2))))
 
 
 def fit_transfer(vdd, p, values):
@@ -323,7 +405,11 @@ def fit_range(env, rng):
     sweep = last_plot(folder, "dc.raw")
     p = np.asarray(sweep.scale)
     gx, rms_x = fit_transfer(vdd, p, vector(sweep, "vx"))
-    gi, _ = fit_transfer(vdd, p, vector(sweep, "ip"))
+    leak, rms_leak = fit_leakage(vdd, p, vector(sweep, "ip"))
+    ngspice(folder, "load", load_deck(env, rng), ["rxp.raw", "rxi.raw"])
+    rxp, rxi = last_plot(folder, "rxp.raw"), last_plot(folder, "rxi.raw")
+    load = fit_load(vdd, INL_A, np.real(np.asarray(rxp.scale)), np.real(vector(rxp, "rx")),
+                    np.real(np.asarray(rxi.scale)), np.real(vector(rxi, "vx")))
     if rms_x > TRANSFER_RMS_MAX_V:
         raise FitError("%s: DC transfer fit off by %.3g mV rms" % (folder, rms_x * 1e3))
     beta0 = gx[1] / (vdd / 2)
@@ -359,9 +445,10 @@ def fit_range(env, rng):
         "alpha": alpha, "taua": taua, "cpc": max(cpc, 0.0), "cpx": cpx,
         "kdd": kdd, "kdd1": kdd1, "gpd": gpd, "cpd": cpd, "idd": idd_bias + idd_ccii,
     }
+    params.update(leak)
+    params.update(load)
     for k in range(DC_DEGREE + 1):
         params["gx%d" % k] = gx[k]
-        params["gi%d" % k] = gi[k]
     params = {"%s_%s" % (name, suffix): value for name, value in params.items()}
     params["vib0"] = float(vector(op, "vib")[0])
 
@@ -377,7 +464,7 @@ def fit_range(env, rng):
         "ry_gohm": 1 / y["yyy"][0].real / 1e9, "rz_mohm": 1 / y["yzz"][0].real / 1e6,
         "ccii_power_nw": vdd * idd_ccii * 1e9, "idd_na": (idd_bias + idd_ccii) * 1e9,
         "fit_loop_rms_pct": 100 * rms_loop, "fit_alpha_rms_pct": 100 * rms_alpha,
-        "fit_transfer_rms_mv": 1e3 * rms_x,
+        "fit_transfer_rms_mv": 1e3 * rms_x, "fit_leak_rms_pct": 100 * rms_leak,
     }
     return params, figures
 
@@ -500,31 +587,30 @@ def main():
     if not os.path.exists(OSDI):
         raise FitError("%s is missing: run make model" % OSDI)
 
-    params = {"vdd0": env["vdd"], "vcm0": env["vdd"] / 2, "ib0": IBIAS_A}
-    conveyor_figures = {}
-    passives = {}
-    for rng in (0, 1):
-        fitted, figures = fit_range(env, rng)
-        params.update(fitted)
-        conveyor_figures[rng] = figures
-        passives[rng] = fit_passives(env, rng)
-    # resistors and the capacitors between nodes do not depend on the range
-    both = passives[0]
-    params["r1x"], params["r1h"] = resistor_parts(both["r1"], both["share1"], env["temp"])
-    params["r2x"], params["r2h"] = resistor_parts(both["r2"], both["share2"], env["temp"])
+    # the range of this run only: RANGE sits at a rail in every bench, where the model's
+    # blend takes the other range's parameters with weight zero
+    rng = env["rng"]
+    params = {"vdd0": env["vdd"], "vcm0": env["vdd"] / 2, "ib0": IBIAS_A, "inl": INL_A}
+    fitted, conveyor_figures = fit_range(env, rng)
+    params.update(fitted)
+    passives = fit_passives(env, rng)
+    params["r1x"], params["r1h"] = resistor_parts(passives["r1"], passives["share1"],
+                                                  env["temp"])
+    params["r2x"], params["r2h"] = resistor_parts(passives["r2"], passives["share2"],
+                                                  env["temp"])
     for name in ("c1", "c2", "cxr", "cbp", "chp"):
-        params[name] = 0.5 * (passives[0][name] + passives[1][name])
-    for rng in (0, 1):
-        params.update({name: value for name, value in passives[rng].items()
-                       if name[-2:] in ("_s", "_f")})
+        params[name] = passives[name]
+    params.update({name: value for name, value in passives.items()
+                   if name[-2:] in ("_s", "_f")})
 
     card = model_card(params)
     with open(os.path.join(env["dir"], "lubfilter_model.mod"), "w") as handle:
         handle.write(card)
     os.makedirs(FIT_DIR, exist_ok=True)
-    target = os.path.join(FIT_DIR, env["corner"] + ".mod")
+    target = os.path.join(FIT_DIR, "%s_rng_%d.mod" % (env["corner"], rng))
     with open(target + ".%d" % os.getpid(), "w") as handle:
-        handle.write("* generated by tools/fit.py at %s; do not edit\n" % env["corner"] + card)
+        handle.write("* generated by tools/fit.py at %s, range %d only; do not edit\n"
+                     % (env["corner"], rng) + card)
     os.replace(target + ".%d" % os.getpid(), target)
 
     figures = run_benches(env, card)
@@ -540,7 +626,7 @@ def main():
         ("psr_err_db", figures[("model", "psr", "psr_db")] -
          figures[("transistor", "psr", "psr_db")]),
     ]
-    result += sorted(conveyor_figures[env["rng"]].items())
+    result += sorted(conveyor_figures.items())
     for name, value in result:
         print("%s = %.6g" % (name, value))
 

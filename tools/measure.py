@@ -33,6 +33,7 @@ VIN_FUNDAMENTAL_MIN_V = 0.010           # benches drive 300 or 400 mVpp; below: 
 
 # ---- measurement points (shared/architecture.md, bench table)
 LP_POINT = 0.1                          # low-pass gain at f_nom/10
+HP_POINT = 10.0                         # high-pass gain at 10 f_nom
 PSR_POINT = 0.5                         # supply rejection at f_nom/2
 NOISE_LOW_HZ = 10.0                     # noise band 10 Hz ...
 NOISE_HIGH_FACTOR = 10.0                # ... to 10 f_nom
@@ -55,7 +56,7 @@ PROBE_TOLERANCE_V = 1e-6
 RANGE_STEP_BAND_V = 2e-3
 
 COMMON = ("vdd", "vrange", "vp", "vx", "vn", "idd")
-BENCHES = ("bp", "lp", "psr", "noise", "thd", "thd400", "idd", "offset", "loop",
+BENCHES = ("bp", "lp", "hp", "psr", "noise", "thd", "thd400", "idd", "offset", "loop",
            "startup", "late", "psrdiv", "rangestep")
 
 
@@ -237,6 +238,15 @@ def bench_bp(run):
     return [("fc_hz", centre), ("peak_gain_db", top), ("q", centre / (high - low))], rng
 
 
+def bench_hp(run):
+    rng = op_file(run, "hp")
+    name = "hp.raw"
+    plot = run.plot(name, "ac", ("vout", "vin"))
+    gain = decibels(run, name, plot.vector("vout"), plot.vector("vin"), "vout/vin")
+    value = at_frequency(run, name, plot.scale, gain, HP_POINT * F_NOM_HZ[rng], "10 f_nom")
+    return [("gain_db", value)], rng
+
+
 def half_power(run, name, frequency, drop, side):
     """First frequency from the peak outward where DROP (dB) falls through -3.01 dB."""
     level = -10 * math.log10(2)
@@ -287,35 +297,49 @@ def bench_noise(run):
     return figures, rng
 
 
-def bench_thd(run, bench):
-    name = "%s.raw" % bench
-    plot = run.plot(name, "tran", ("vout", "vin", "vplate_p", "vplate_n") + COMMON)
-    rng, _ = op_tran(run, name, plot)
-    time = plot.scale
+def thd_of(time, vout, vin, rng):
+    """THD of VOUT in % (harmonics 2 to 9 of the tone at f_nom/10), over whole periods in
+    the last part of the record, resampled on a uniform grid; the fundamentals of VOUT and
+    VIN and the window's start. ValueError when the record is too short or VIN holds no
+    tone."""
     period = 1 / (THD_TONE_FACTOR * F_NOM_HZ[rng])
     span = THD_RECORD_FRACTION * (time[-1] - time[0])
     periods = int(math.floor(span / period * (1 + 1e-9)))
     if periods < THD_MIN_PERIODS:
-        raise Refusal(run.path(name), "last half of the record holds %d whole periods of "
-                      "%.4g Hz, fewer than %d" % (periods, 1 / period, THD_MIN_PERIODS))
+        raise ValueError("last half of the record holds %d whole periods of %.4g Hz, fewer "
+                         "than %d" % (periods, 1 / period, THD_MIN_PERIODS))
     start = time[-1] - periods * period
     count = periods * THD_POINTS_PER_PERIOD
     grid = start + np.arange(count) * (period / THD_POINTS_PER_PERIOD)
 
-    def amplitudes(vector):
-        spectrum = np.fft.rfft(np.interp(grid, time, plot.vector(vector)))
+    def amplitudes(values):
+        spectrum = np.fft.rfft(np.interp(grid, time, values))
         return 2 * np.abs(spectrum) / count
 
-    out = amplitudes("vout")
-    source = amplitudes("vin")
+    out = amplitudes(vout)
+    source = amplitudes(vin)
     fundamental_out = out[periods]
     fundamental_in = source[periods]
     if fundamental_in < VIN_FUNDAMENTAL_MIN_V:
-        raise Refusal(run.path(name), "fundamental of vin absent (%.3g V at %.4g Hz)"
-                      % (fundamental_in, 1 / period))
+        raise ValueError("fundamental of vin absent (%.3g V at %.4g Hz)"
+                         % (fundamental_in, 1 / period))
     if not fundamental_out > 0:
-        raise Refusal(run.path(name), "fundamental of vout absent")
+        raise ValueError("fundamental of vout absent")
     harmonics = math.sqrt(sum(out[k * periods] ** 2 for k in THD_HARMONICS))
+    return 100 * harmonics / fundamental_out, fundamental_out, fundamental_in, start
+
+
+def bench_thd(run, bench):
+    name = "%s.raw" % bench
+    plot = run.plot(name, "tran", ("vout", "vin", "vplate_p", "vplate_n") + COMMON)
+    rng, _ = op_tran(run, name, plot)
+    try:
+        thd_pct, fundamental_out, fundamental_in, start = thd_of(plot.scale,
+                                                                 plot.vector("vout"),
+                                                                 plot.vector("vin"), rng)
+    except ValueError as error:
+        raise Refusal(run.path(name), str(error))
+    time = plot.scale
     fund_db = 20 * math.log10(fundamental_out / fundamental_in)
     if abs(fund_db) > THD_FUNDAMENTAL_TOLERANCE_DB:
         run.fail(name, "fundamental gain %.2f dB misses 0 dB by more than %.0f dB"
@@ -326,7 +350,7 @@ def bench_thd(run, bench):
         values = plot.vector(vector)
         edge = float(np.interp(start, time, values))
         plate = min(plate, edge, float(np.min(values[inside])))
-    result = [("thd_pct", 100 * harmonics / fundamental_out), ("fund_db", fund_db),
+    result = [("thd_pct", thd_pct), ("fund_db", fund_db),
               ("vin_vpp", 2 * fundamental_in), ("plate_min_v", plate)]
     if bench == "thd":
         result += follower_headroom(run, name, plot, inside)

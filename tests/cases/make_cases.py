@@ -338,6 +338,14 @@ def make_guards():
         path = folder(name)
         write_op(os.path.join(path, "lp_op.raw"))
         write_lowpass(os.path.join(path, "lp.raw"), 0, scale)
+    # high-pass of the 20 kHz range at -20 dB (the 2 kHz range's pass-band gain)
+    path = folder("hp_known")
+    write_op(os.path.join(path, "hp_op.raw"), rng=1)
+    frequency = sweep(500, 1e6, 100)
+    s = 1j * frequency / 20000.0
+    highpass = 0.1 * s * s / (1 + s + s * s)
+    write_ac(os.path.join(path, "hp.raw"), frequency,
+             [("vout", highpass), ("vin", np.ones_like(frequency, dtype=complex))])
     # band-pass peak on either sweep edge (centre 1873 Hz, Q = 2)
     # the last two keep the peak inside but miss one -3 dB point (1462 and 2399 Hz)
     for name, start, stop in (("bp_edge_high", 10, 1.5e3), ("bp_edge_low", 3e3, 1e5),
