@@ -4,6 +4,7 @@
 # ======================================================================
 import math
 import os
+import re
 import sys
 
 import pytest
@@ -21,6 +22,10 @@ def case(name):
     return os.path.join(CASES, name)
 
 
+def cells_of(line):
+    return [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
+
+
 def missing(call, *words):
     with pytest.raises(results.Missing) as error:
         call()
@@ -36,6 +41,13 @@ def test_model_log_known():
     assert figures[("ff_70C_0v66", 0)]["ccii_power_nw"] == pytest.approx(32.802)
     # the block's own output lines are not figures
     assert "vp" not in figures[("tt_27C_0v60", 0)]
+
+
+def test_model_log_sim_folder_names():
+    # `signoff sim --at rng=0` writes CORNER_rng_0.0
+    figures = results.model_figures(case("model_sim_names"), CORNERS[:1], MODEL_NAMES)
+    assert figures[("tt_27C_0v60", 1)]["beta0"] == pytest.approx(0.96824)
+    assert figures[("tt_27C_0v60", 0)]["lx_h"] == pytest.approx(21.7)
 
 
 def test_model_absent_is_not_run(tmp_path):
@@ -85,6 +97,10 @@ def test_dynamic_range_missing_line():
 
 def test_dynamic_range_header():
     missing(lambda: results.dynamic_range(case("sweeps_bad_header"), CORNERS), "header")
+
+
+def test_dynamic_range_garbled():
+    missing(lambda: results.dynamic_range(case("sweeps_text"), CORNERS), "line 5", "38O")
 
 
 def test_dynamic_range_beyond_sweep():
@@ -145,12 +161,63 @@ def test_conveyor_table_columns(monkeypatch):
     table = results.conveyor_table("lubfilter")
     (row,) = [line for line in table.splitlines() if line.startswith("| Z resistance")]
     cells = [cell.strip() for cell in row.strip("|").split("|")]
-    # 2 kHz tt, ss, ff, then 20 kHz tt, ss, ff, then the published figure
-    assert cells[2:] == ["639", "637", "636", "632", "631", "630", "1204"]
-    assert "Source: extraction" in table
+    # 2 kHz tt, ss, ff, then 20 kHz tt, ss, ff, source, run, the published figure
+    assert cells[2:] == ["639", "637", "636", "632", "631", "630", "extraction",
+                         "lubfilter model", "1204"]
+
+
+def test_conveyor_table_not_run(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(results, "values_of", lambda config: ({}, "2026-12-24"))
+    monkeypatch.setattr(results, "spec_folder", lambda config: str(tmp_path))
+    table = results.conveyor_table("lubfilter")
+    (row,) = [line for line in table.splitlines() if line.startswith("| voltage transfer")]
+    assert row.count("not run") == 7
+    assert "model bench was not run" in capsys.readouterr().err
+
+
+def test_model_rows_lack_a_corner(monkeypatch):
+    values = {"model_fc_%s" % suffix: [(2.5, "%s rng=%d" % (corner, rng), "extraction")
+                                       for corner in CORNERS[:2]]
+              for rng, suffix in ((0, "2k"), (1, "20k"))}
+    monkeypatch.setattr(results, "values_of", lambda config: (values, "2026-12-24"))
+    monkeypatch.setattr(results, "spec_folder", lambda config: case("model_known"))
+    missing(lambda: results.agreement_table("lubfilter"), "model_fc_2k", "lacks corners")
+
+
+def test_agreement_table_known(monkeypatch):
+    values = {"model_fc_2k": [(2.495, "tt_27C_0v60 rng=0", "extraction"),
+                              (2.49, "ss_0C_0v54 rng=0", "extraction"),
+                              (12.0, "ff_70C_0v66 rng=0", "extraction")],
+              "model_fc_20k": [(2.47, "%s rng=1" % corner, "extraction") for corner in CORNERS]}
+    monkeypatch.setattr(results, "values_of", lambda config: (values, "2026-12-24"))
+    monkeypatch.setattr(results, "spec_folder", lambda config: case("model_known"))
+    table = results.agreement_table("lubfilter")
+    (row,) = [line for line in table.splitlines() if line.startswith("| centre frequency")]
+    cells = cells_of(row)
+    # the figures from the logs, the verdict from the rows: ff at 2 kHz is over 10 %
+    assert [float(cell) for cell in cells[2:8]] == pytest.approx(
+        [2.495, 2.49, 2.485, 2.47, 2.465, 2.46], abs=0.006)
+    assert cells[8] == "≤ 10" and cells[-1] == "**missed**"
+    (row,) = [line for line in table.splitlines() if line.startswith("| band-pass centre, model")]
+    assert cells_of(row)[2] == "2050"
 
 
 def test_conveyor_table_missing_log(monkeypatch):
     monkeypatch.setattr(results, "values_of", lambda config: ({}, "2026-12-24"))
     monkeypatch.setattr(results, "spec_folder", lambda config: case("model_no_log"))
     missing(lambda: results.conveyor_table("lubfilter"), "command.log", "missing")
+
+
+def test_main_stops_on_a_missing_log(monkeypatch, tmp_path, capsys):
+    text = "# notes\n\n<!-- results:conveyor begin -->\n<!-- results:conveyor end -->\n"
+    for target in results.TARGETS:
+        os.makedirs(os.path.dirname(str(tmp_path / target)), exist_ok=True)
+        (tmp_path / target).write_text(text)
+    monkeypatch.setattr(results, "ROOT", str(tmp_path))
+    monkeypatch.setattr(results, "corners_of", lambda config: dict.fromkeys(CORNERS, 0.6))
+    monkeypatch.setattr(results, "values_of", lambda config: ({}, "2026-12-24"))
+    monkeypatch.setattr(results, "spec_folder", lambda config: case("model_no_log"))
+    assert results.main([]) == 1
+    assert "command.log: missing" in capsys.readouterr().err
+    # nothing is half written
+    assert all((tmp_path / target).read_text() == text for target in results.TARGETS)

@@ -33,13 +33,24 @@ def folder(bench, corner, rng):
     return path
 
 
+def only_plot(path, kind, vectors):
+    plots = [plot for plot in rawfile.read(path) if kind in plot.plotname]
+    if len(plots) != 1:
+        sys.exit("plots.py: %s: %d %s plots, expected one" % (path, len(plots), kind))
+    for name in vectors:
+        if plots[0].find(name) is None:
+            sys.exit("plots.py: %s: no vector %s" % (path, name))
+    return plots[0]
+
+
 def response(bench, corner, rng):
-    (plot,) = [p for p in rawfile.read(os.path.join(folder(bench, corner, rng), bench + ".raw"))
-               if "AC" in p.plotname]
+    plot = only_plot(os.path.join(folder(bench, corner, rng), bench + ".raw"), "AC",
+                     ("vout", "vin"))
     gain = np.abs(plot.vector("vout") / plot.vector("vin"))
     return plot.scale, 20 * np.log10(gain)
 
 
+# No bench drives VHP, so only low-pass (lp) and band-pass (bp) responses exist.
 def plot_responses():
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     for axis, (rng, title) in zip(axes, RANGES):
@@ -56,6 +67,24 @@ def plot_responses():
     axes[1].legend(fontsize=6, loc="lower left")
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "responses.png"), dpi=110)
+
+
+def plot_noise():
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for rng, title in RANGES:
+        for corner, label, style in CORNERS:
+            plot = only_plot(os.path.join(folder("noise", corner, rng), "noise.raw"), "Noise",
+                             ("onoise_spectrum",))
+            density = np.abs(plot.vector("onoise_spectrum")) * 1e9
+            axis.loglog(plot.scale, density, ("C0" if rng == 0 else "C1") + style,
+                        label="%s, %s" % (title, label))
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("V(VOUT) noise (nV/√Hz)")
+    axis.set_title(".noise estimate, low-pass", fontsize=9)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=6, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "noise.png"), dpi=110)
 
 
 def plot_loop():
@@ -84,7 +113,8 @@ def main():
     os.makedirs(OUT, exist_ok=True)
     plot_responses()
     plot_loop()
-    print("plots.py: wrote %s/responses.png and %s/loop.png" % (OUT, OUT))
+    plot_noise()
+    print("plots.py: wrote responses.png, loop.png and noise.png in %s" % OUT)
 
 
 if __name__ == "__main__":

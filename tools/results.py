@@ -97,6 +97,7 @@ CONVEYOR = (
     ("alpha0", "current transfer α0, X to Z", "", 1.0),
     ("alpha_f3db_hz", "α −3 dB bandwidth", "kHz", 1e-3),
     ("rx_kohm", "X resistance RX", "kΩ", 1.0),
+    ("lx_h", "X inductance LX", "H", 1.0),
     ("ry_gohm", "Y resistance RY", "GΩ", 1.0),
     ("rz_mohm", "Z resistance RZ", "MΩ", 1.0),
     ("ccii_power_nw", "conveyor power", "nW", 1.0),
@@ -113,10 +114,13 @@ REFERENCE = {
     "ry_gohm": "392",
     "rz_mohm": "1204",
     "ccii_power_nw": "2.388",
+    "lx_h": "–",
 }
 
 # the model's agreement with the transistors, from the model bench: (name, label, unit)
 AGREEMENT = (
+    ("fc_transistor_hz", "band-pass centre, transistors", "Hz"),
+    ("fc_model_hz", "band-pass centre, model", "Hz"),
     ("fc_err_pct", "centre frequency, \\|model / transistors − 1\\|", "%"),
     ("q_err_pct", "Q, \\|model / transistors − 1\\|", "%"),
     ("lp_gain_err_db", "low-pass gain at f_nom/10, model − transistors", "dB"),
@@ -238,22 +242,27 @@ def read_figures(path, names):
     return figures
 
 
-def run_name(corner, rng, sample=None):
-    name = "%s_rng_%d" % (corner, rng)
-    return name if sample is None else "%s_sample_%d" % (name, sample)
+def run_path(spec, bench, corner, rng, log, sample=None):
+    """BENCH's LOG at one corner and range. `signoff run` names the folder
+    CORNER_rng_0, `signoff sim --at rng=0` CORNER_rng_0.0; either is read."""
+    paths = []
+    for rng_text in ("%d" % rng, "%d.0" % rng):
+        name = "%s_rng_%s" % (corner, rng_text)
+        if sample is not None:
+            name += "_sample_%d" % sample
+        paths.append(os.path.join(spec, bench, name, log))
+    return next((path for path in paths if os.path.isfile(path)), paths[0])
 
 
 def bench_figures(spec, bench, corners, names, log="post.log"):
     """NAMES of BENCH at every corner and range: (corner, rng) -> {name: value}."""
-    return {(corner, rng): read_figures(os.path.join(spec, bench, run_name(corner, rng), log),
-                                        names)
+    return {(corner, rng): read_figures(run_path(spec, bench, corner, rng, log), names)
             for corner in corners for rng, _ in RANGES}
 
 
 def sample_figures(spec, bench, corner, rng, samples, name):
     """NAME of BENCH over the mismatch samples 1 to SAMPLES."""
-    return [read_figures(os.path.join(spec, bench, run_name(corner, rng, sample), "post.log"),
-                         [name])[name]
+    return [read_figures(run_path(spec, bench, corner, rng, "post.log", sample), [name])[name]
             for sample in range(1, samples + 1)]
 
 
@@ -650,17 +659,21 @@ def conveyor_table(config):
     values, stamp = values_of(config)
     spec = spec_folder(config)
     figures = model_figures(spec, corners, [name for name, _, _, _ in CONVEYOR])
+    source = model_source(config, values, corners) if figures else NOT_RUN
     header, rule = corner_columns(corners)
-    lines = ["| figure | unit | %s 0.3 V CCII |" % (header + " |"),
-             "|---|---|%s---|" % rule]
+    lines = ["| figure | unit | %s | source | run | 0.3 V bulk-driven CCII |" % header,
+             "|---|---|%s---|---|---|" % rule]
     supply = corners_of(config)
-    lines.append("| supply | V | %s %s |" % (
-        " | ".join(number(supply[corner]) for _ in RANGES for corner in corners) + " |",
+    lines.append("| supply | V | %s | | | %s |" % (
+        " | ".join(number(supply[corner]) for _ in RANGES for corner in corners),
         REFERENCE_SUPPLY_V))
     for name, label, unit, scale in CONVEYOR:
-        cells = [number(figures[(corner, rng)][name] * scale) if figures else NOT_RUN
+        # transfer ratios within a few 0.1 % of unity need four decimals
+        text_of = (lambda value: "%.4f" % value) if name in ("alpha0", "beta0") else number
+        cells = [text_of(figures[(corner, rng)][name] * scale) if figures else NOT_RUN
                  for rng, _ in RANGES for corner in corners]
-        lines.append("| %s | %s | %s | %s |" % (label, unit, " | ".join(cells), REFERENCE[name]))
+        lines.append("| %s | %s | %s | %s | %s model | %s |" % (
+            label, unit, " | ".join(cells), source, config, REFERENCE[name]))
     if figures is None:
         note("%s: absent, the model bench was not run; the conveyor table reads not run"
              % relative(os.path.join(spec, "model")))
@@ -668,8 +681,8 @@ def conveyor_table(config):
                 "figures read not run." % config)
     else:
         text = source_line(config, stamp, "/model/CORNER_rng_R/command.log") + (
-            " Source: %s, the block simulations that the model bench fits." %
-            model_source(config, values, corners))
+            " The figures are fitted by the model bench to AC and DC simulations of the "
+            "conveyor alone at each corner and range, on the %s." % source)
     return "\n".join(["", text, ""] + lines + [""]) + "\n"
 
 
@@ -679,9 +692,11 @@ def agreement_table(config):
     values, stamp = values_of(config)
     spec = spec_folder(config)
     figures = model_figures(spec, corners, [name for name, _, _ in AGREEMENT])
+    source = "model against %s" % model_source(config, values, corners) if figures \
+        else NOT_RUN
     header, rule = corner_columns(corners)
-    lines = ["| figure | unit | %s | limit | status |" % header,
-             "|---|---|%s---|---|" % rule]
+    lines = ["| figure | unit | %s | limit | source | run | status |" % header,
+             "|---|---|%s---|---|---|---|" % rule]
     for name, label, unit in AGREEMENT:
         cells = [number(figures[(corner, rng)][name]) if figures else NOT_RUN
                  for rng, _ in RANGES for corner in corners]
@@ -690,8 +705,8 @@ def agreement_table(config):
             names = [AGREEMENT_ROWS[name] % suffix for suffix in ("2k", "20k")]
             limit = group_limits(rows, names[:1])
             verdict = group_status(rows, names, lambda row: values.get(row, []))
-        lines.append("| %s | %s | %s | %s | %s |" % (label, unit, " | ".join(cells), limit,
-                                                    verdict))
+        lines.append("| %s | %s | %s | %s | %s | %s model | %s |" % (
+            label, unit, " | ".join(cells), limit, source, config, verdict))
     if figures is None:
         note("%s: absent, the model bench was not run; the model agreement table reads "
              "not run" % relative(os.path.join(spec, "model")))
@@ -699,7 +714,8 @@ def agreement_table(config):
                 "figures read not run." % config)
     else:
         text = source_line(config, stamp, "/model/CORNER_rng_R/command.log") + (
-            " Source: the model against the %s at the same corner." %
+            " The model, fitted at each corner, is run beside the filter's transistors "
+            "(the %s) in the band-pass, low-pass and supply benches." %
             model_source(config, values, corners))
     return "\n".join(["", text, ""] + lines + [""]) + "\n"
 

@@ -5,15 +5,19 @@
 lubfilter is a second-order filter for always-on sensor front ends on SKY130, running
 from 0.54 to 0.66 V over 0 to 70 °C. A bulk-driven class-AB CCII+ drives two resistors
 (res_xhigh_po and res_high_po in series, with opposite temperature coefficients) and two
-MIM capacitors, each with a bank that RANGE switches to VSS. The pole is
-2 kHz (RANGE low) or 20 kHz (RANGE high), with Q = 1; the pin that is driven selects
-low-pass, band-pass or high-pass.
+MIM capacitors, each with a bank that RANGE switches to VSS. The pole is 2 kHz (RANGE low)
+or 20 kHz (RANGE high), with Q = 1, and the pin that is driven selects low-pass, band-pass
+or high-pass.
 
-Every figure in this datasheet comes from transistor-level simulation in the runs named
-beside each table, at the three corners tt_27C_0v60, ss_0C_0v54 and ff_70C_0v66: the
-conveyor core lub_ccii is simulated from the extraction of its layout (layout/core.py), the
-bias block and the passive network from their schematics. Noise figures are ngspice .noise
-estimates. No figure comes from a behavioural model.
+The filter's figures come from transistor-level simulation at the three corners
+tt_27C_0v60, ss_0C_0v54 and ff_70C_0v66. Their source reads "extraction" because the
+conveyor core lub_ccii is simulated from the extraction of its layout (layout/core.py),
+while the bias block and the passive network are simulated from their schematics. The
+conveyor's own figures in section 9 are fitted to simulations of the extracted core alone.
+Figures of the behavioural model (model/lubfilter.va) are marked "model". These are its
+agreement with the transistors in section 10 and the amplitude at 1 % THD behind the
+dynamic range of section 8. Noise figures are ngspice .noise estimates. Every table names
+the run that made it and is written from that run by tools/results.py (`make results`).
 
 ## 2. Pins
 
@@ -21,117 +25,278 @@ The IP has the following pins.
 
 | pin | direction | function |
 |---|---|---|
-| VDD, VSS | supply | 0.54 to 0.66 V; VSS is the substrate |
+| VDD, VSS | supply | 0.54 to 0.66 V, VSS is the substrate |
 | IBIAS | in | 5 nA reference current sunk into the IP |
-| RANGE | in | static CMOS level: low for the 2 kHz range, high for the 20 kHz range |
-| VLP | in | low-pass drive; tie to VCM when not driven |
-| VBP | in | band-pass drive; tie to VSS when not driven |
-| VHP | in | high-pass drive; tie to VSS when not driven |
-| VOUT | out | filter output, at most 100 fF of load |
+| RANGE | in | static CMOS level, low for the 2 kHz range and high for the 20 kHz range |
+| VLP | in | low-pass drive, tied to VCM when not driven |
+| VBP | in | band-pass drive, tied to VSS when not driven |
+| VHP | in | high-pass drive, tied to VSS when not driven |
+| VOUT | out | filter output |
 
-VCM is VDD/2 and must be filtered: ripple on VCM reaches VOUT as a low-pass input does.
+## 3. Operating conditions
 
-## 3. Transfer function
+Every figure of this datasheet holds under the following conditions.
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 0.54 | 0.60 | 0.66 | V |
+| temperature | 0 | 27 | 70 | °C |
+| IBIAS | | 5 | | nA |
+| load on VOUT | | | 100 | fF |
+| VCM, the DC level of VLP | | VDD/2 | | V |
+
+VCM must be filtered. Ripple on VCM reaches VOUT as a low-pass input does, so with VCM taken
+from an unfiltered 1 MΩ VDD/2 divider the band-pass supply rejection falls to 3.3 to 4.9 dB
+(psrdiv bench, section 13). RANGE is a static level. A change of RANGE kicks the output,
+which then settles within about a millisecond (rangestep bench, section 13).
+
+## 4. Transfer function
 
 With an ideal conveyor and R1 = R2 = R, C1 = C2 = C, the output is
 
     V(VOUT) · (s²C²R² + sCR + 1) = V(VLP) + sCR · V(VBP) + s²C²R² · V(VHP)
 
-In the 2 kHz range only the base capacitor meets VBP and VHP, so band-pass and high-pass
-gain is 20 dB lower there; the pole, Q and the low-pass response are the same.
+In the 2 kHz range the banks are tied to VSS, so only the base capacitor meets VBP and VHP.
+Band-pass and high-pass gain is then 20 dB lower (band-pass peak gain in section 5), while
+the pole, Q and the low-pass response are unchanged. The responses of the lp and bp benches
+are shown below. No bench drives VHP, so the high-pass response and its gain are not
+simulated.
 
 ![Low-pass and band-pass responses](plots/responses.png)
 
-## 4. Performance
+## 5. Electrical characteristics
 
-The table gives the worst figure of each row over the three corners, with its corner and
-the span over the corners (or over the 30 mismatch samples at tt). Rows marked missed are
-listed with their reasons on signoff/pending; the comparison with the behavioural model is
-not built yet.
+The following table gives each figure's least value over the three corners, its value at
+tt_27C_0v60 and its greatest value, with its source, the configuration and bench of the run
+and the specification's limit. A stretch limit gates nothing.
 
-<!-- results:lubfilter begin -->
+<!-- results:characteristics begin -->
 
-Generated by tools/results.py from build/signoff/lubfilter/spec/values.csv, the run `signoff run signoff/lubfilter.toml` of 2026-12-24. Each cell gives the worst value with its corner, then the least and greatest over the corners and samples.
+Generated by tools/results.py from build/signoff/lubfilter/spec/values.csv, the run `signoff run signoff/lubfilter.toml` of 2026-12-24. Min and max are the least and greatest over tt_27C_0v60, ss_0C_0v54, ff_70C_0v66, typ the value at tt_27C_0v60; a dash marks a figure run at tt_27C_0v60 alone.
 
-| row | limit | unit | 2 kHz range | 20 kHz range | netlist | status |
-|---|---|---|---|---|---|---|
-| band-pass centre, untrimmed | 1400 to 2600 / 14000 to 26000 | Hz | 2460 ff (1560 to 2460) | 24454 ff (14913 to 24454) | lub_ccii extracted, other blocks schematic | met |
-| low-pass gain at f0/10 | -1 to 0.5 | dB | 0.070 ss (-0.018 to 0.070) | 0.035 tt (0.011 to 0.035) | lub_ccii extracted, other blocks schematic | met |
-| supply rejection at f0/2 | ≥ 30 | dB | 37.8 ss (37.8 to 41.8) | 35.7 ss (35.7 to 37.1) | lub_ccii extracted, other blocks schematic | met |
-| stretch: supply rejection at f0/2 | ≥ 40 | dB | 37.8 ss (37.8 to 41.8) | 35.7 ss (35.7 to 37.1) | lub_ccii extracted, other blocks schematic | stretch, missed |
-| THD, 300 mVpp at f0/10 | ≤ 1 | % | 0.341 ff (0.154 to 0.341) | 0.672 ss (0.062 to 0.672) | lub_ccii extracted, other blocks schematic | met |
-| stretch: THD, 400 mVpp at f0/10, tt | ≤ 1 | % | 0.178 tt | 0.091 tt | lub_ccii extracted, other blocks schematic | stretch, met |
-| output noise, 10 Hz to 10 f0 (.noise estimate) | ≤ 300 | uV | 204 ff (144 to 204) | 291 ff (189 to 291) | lub_ccii extracted, other blocks schematic | met |
-| supply current at tt | ≤ 80 / ≤ 800 | nA | 66.3 tt | 234 tt | lub_ccii extracted, other blocks schematic | met |
-| X-to-Y offset sigma, 30 samples at tt | ≤ 6 | mV | 4.23 tt | 4.70 tt | lub_ccii extracted, other blocks schematic | met |
-| follower phase margin | ≥ 50 | deg | 63.1 tt (63.1 to 64.6) | 61.6 ff (61.6 to 72.2) | lub_ccii extracted, other blocks schematic | met |
-| start-up from 0 V | ≤ 10 | ms | 0.842 ss (0.487 to 0.842) | 0.152 ss (0.012 to 0.152) | lub_ccii extracted, other blocks schematic | met |
-| model against transistors, centre frequency | ≤ 10 | % | not run | not run |  | not run |
-| VOUT - VLP with VCM 5 ms late and 15 mV offset | -40 to 40 | mV | -19.4 ff (-19.4 to 14.3) | 17.3 ss (-16.2 to 17.3) | lub_ccii extracted, other blocks schematic | met |
-| Q from the -3 dB bandwidth | 0.85 to 1.2 |  | 1.04 ff (0.999 to 1.04) | 1.18 ff (1.05 to 1.18) | lub_ccii extracted, other blocks schematic | met |
-| supply current at every corner | ≤ 100 / ≤ 1000 | nA | 80.5 ff (57.0 to 80.5) | 259 ff (205 to 259) | lub_ccii extracted, other blocks schematic | met |
-| start-up, each of 30 samples at tt | ≤ 10 | ms | 0.755 tt sample 17 (0.537 to 0.755) | 0.084 tt sample 13 (0.050 to 0.084) | lub_ccii extracted, other blocks schematic | met |
-| supply rejection, each of 30 samples at tt | ≥ 30 | dB | 37.6 tt sample 23 (37.6 to 46.3) | 32.9 tt sample 17 (32.9 to 40.7) | lub_ccii extracted, other blocks schematic | met |
-| X-to-Y offset mean, 30 samples at tt | -2 to 2 | mV | 0.798 tt | 1.22 tt | lub_ccii extracted, other blocks schematic | met |
-| follower's least drain-source voltage over 300 mVpp | ≥ 4 | kT/q | 2.48 ff (2.48 to 3.14) | 1.37 ss (1.37 to 3.45) | lub_ccii extracted, other blocks schematic | **missed** |
+| figure | range | min | typ | max | unit | limit | source | run | status |
+|---|---|---|---|---|---|---|---|---|---|
+| band-pass centre frequency, untrimmed | 2 kHz | 1560 | 1971 | 2460 | Hz | 1400 to 2600 | extraction | lubfilter bp | met |
+| band-pass centre frequency, untrimmed | 20 kHz | 14913 | 19209 | 24454 | Hz | 14000 to 26000 | extraction | lubfilter bp | met |
+| low-pass gain at f_nom/10 | 2 kHz | -0.018 | 0.041 | 0.070 | dB | -1 to 0.5 | extraction | lubfilter lp | met |
+| low-pass gain at f_nom/10 | 20 kHz | 0.011 | 0.035 | 0.035 | dB | -1 to 0.5 | extraction | lubfilter lp | met |
+| supply rejection to VOUT at f_nom/2 | 2 kHz | 37.8 | 41.6 | 41.8 | dB | ≥ 30; stretch ≥ 40 | extraction | lubfilter psr | met, stretch missed |
+| supply rejection to VOUT at f_nom/2 | 20 kHz | 35.7 | 35.8 | 37.1 | dB | ≥ 30; stretch ≥ 40 | extraction | lubfilter psr | met, stretch missed |
+| THD, 300 mVpp at f_nom/10 | 2 kHz | 0.154 | 0.154 | 0.341 | % | ≤ 1 | extraction | lubfilter thd | met |
+| THD, 300 mVpp at f_nom/10 | 20 kHz | 0.062 | 0.062 | 0.672 | % | ≤ 1 | extraction | lubfilter thd | met |
+| THD, 400 mVpp at f_nom/10 | 2 kHz | – | 0.178 | – | % | stretch ≤ 1 at tt | extraction | lubfilter thd400 | stretch met |
+| THD, 400 mVpp at f_nom/10 | 20 kHz | – | 0.091 | – | % | stretch ≤ 1 at tt | extraction | lubfilter thd400 | stretch met |
+| output noise, rms, 10 Hz to 10 f_nom (.noise estimate) | 2 kHz | 144 | 173 | 204 | µV | ≤ 300 | extraction | lubfilter noise | met |
+| output noise, rms, 10 Hz to 10 f_nom (.noise estimate) | 20 kHz | 189 | 231 | 291 | µV | ≤ 300 | extraction | lubfilter noise | met |
+| supply current | 2 kHz | 57.0 | 66.3 | 80.5 | nA | ≤ 80 at tt; ≤ 100 at every corner | extraction | lubfilter idd | met |
+| supply current | 20 kHz | 205 | 234 | 259 | nA | ≤ 800 at tt; ≤ 1000 at every corner | extraction | lubfilter idd | met |
+| follower loop phase margin | 2 kHz | 63.1 | 63.1 | 64.6 | deg | ≥ 50 | extraction | lubfilter loop | met |
+| follower loop phase margin | 20 kHz | 61.6 | 65.9 | 72.2 | deg | ≥ 50 | extraction | lubfilter loop | met |
+| start-up time from 0 V | 2 kHz | 0.487 | 0.634 | 0.842 | ms | ≤ 10 | extraction | lubfilter startup | met |
+| start-up time from 0 V | 20 kHz | 0.012 | 0.056 | 0.152 | ms | ≤ 10 | extraction | lubfilter startup | met |
+| VOUT − VLP with VCM 5 ms late, ±15 mV offset | 2 kHz | -19.4 | -17.2 to 13.4 | 14.3 | mV | -40 to 40 | extraction | lubfilter late | met |
+| VOUT − VLP with VCM 5 ms late, ±15 mV offset | 20 kHz | -16.2 | -15.2 to 15.8 | 17.3 | mV | -40 to 40 | extraction | lubfilter late | met |
+| Q from the band-pass −3 dB bandwidth | 2 kHz | 0.999 | 1.03 | 1.04 |  | 0.85 to 1.2 | extraction | lubfilter bp | met |
+| Q from the band-pass −3 dB bandwidth | 20 kHz | 1.05 | 1.11 | 1.18 |  | 0.85 to 1.2 | extraction | lubfilter bp | met |
+| follower's least \|VDS\| over 300 mVpp | 2 kHz | 2.48 | 3.14 | 3.14 | kT/q | ≥ 4 | extraction | lubfilter thd | **missed** |
+| follower's least \|VDS\| over 300 mVpp | 20 kHz | 1.37 | 3.31 | 3.45 | kT/q | ≥ 4 | extraction | lubfilter thd | **missed** |
 
-<!-- results:lubfilter end -->
+<!-- results:characteristics end -->
 
-Supply current at each corner (idd bench, IBIAS = 5 nA, RANGE static, inputs at rest):
+The supply current at each corner is given below (idd bench, IBIAS = 5 nA, RANGE static,
+inputs at rest).
 
 <!-- results:idd begin -->
 
 Generated by tools/results.py from build/signoff/lubfilter/spec/values.csv, the run `signoff run signoff/lubfilter.toml` of 2026-12-24.
 
-| row | unit | tt_27C_0v60 | ss_0C_0v54 | ff_70C_0v66 | netlist |
+| row | unit | tt_27C_0v60 | ss_0C_0v54 | ff_70C_0v66 | source |
 |---|---|---|---|---|---|
-| supply current at every corner, 2 kHz range | nA | 66.3 | 57.0 | 80.5 | lub_ccii extracted, other blocks schematic |
-| supply current at every corner, 20 kHz range | nA | 234 | 205 | 259 | lub_ccii extracted, other blocks schematic |
+| supply current at every corner, 2 kHz range | nA | 66.3 | 57.0 | 80.5 | extraction |
+| supply current at every corner, 20 kHz range | nA | 234 | 205 | 259 | extraction |
 
 <!-- results:idd end -->
 
-Q from the band-pass −3 dB bandwidth at each corner (bp bench):
+Q, taken from the band-pass −3 dB bandwidth, is given below at each corner (bp bench).
 
 <!-- results:q begin -->
 
 Generated by tools/results.py from build/signoff/lubfilter/spec/values.csv, the run `signoff run signoff/lubfilter.toml` of 2026-12-24.
 
-| row | unit | tt_27C_0v60 | ss_0C_0v54 | ff_70C_0v66 | netlist |
+| row | unit | tt_27C_0v60 | ss_0C_0v54 | ff_70C_0v66 | source |
 |---|---|---|---|---|---|
-| Q from the -3 dB bandwidth, 2 kHz range |  | 1.03 | 0.999 | 1.04 | lub_ccii extracted, other blocks schematic |
-| Q from the -3 dB bandwidth, 20 kHz range |  | 1.11 | 1.05 | 1.18 | lub_ccii extracted, other blocks schematic |
+| Q from the -3 dB bandwidth, 2 kHz range |  | 1.03 | 0.999 | 1.04 | extraction |
+| Q from the -3 dB bandwidth, 20 kHz range |  | 1.11 | 1.05 | 1.18 | extraction |
 
 <!-- results:q end -->
 
+The benches print the following figures beside their rows. They hold no limit.
+
+<!-- results:recorded begin -->
+
+Generated by tools/results.py from build/signoff/lubfilter/spec/BENCH/CORNER_rng_R/post.log, the run `signoff run signoff/lubfilter.toml` of 2026-12-24. These figures are printed by the benches beside their rows and hold no limit.
+
+| figure | range | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|---|
+| band-pass peak gain | 2 kHz | -21.4 | -21.1 | -21.1 | dB | extraction | lubfilter bp |
+| band-pass peak gain | 20 kHz | -1.71 | -1.02 | -0.727 | dB | extraction | lubfilter bp |
+| follower loop gain at low frequency | 2 kHz | -45.8 | -42.8 | -35.2 |  | extraction | lubfilter loop |
+| follower loop gain at low frequency | 20 kHz | -29.5 | -27.5 | -25.9 |  | extraction | lubfilter loop |
+| follower loop unity-gain frequency | 2 kHz | 8993 | 10568 | 10568 | Hz | extraction | lubfilter loop |
+| follower loop unity-gain frequency | 20 kHz | 80610 | 94064 | 94064 | Hz | extraction | lubfilter loop |
+| X-port impedance at f_nom | 2 kHz | 291 | 291 | 368 | kΩ | extraction | lubfilter loop |
+| X-port impedance at f_nom | 20 kHz | 314 | 366 | 528 | kΩ | extraction | lubfilter loop |
+
+<!-- results:recorded end -->
+
+## 6. Mismatch
+
+The following figures come from the mismatch run of 30 fixed-seed samples at tt_27C_0v60.
+
+<!-- results:mismatch begin -->
+
+Generated by tools/results.py from build/signoff/lubfilter/spec/values.csv and each sample's post.log, the run `signoff run signoff/lubfilter.toml` of 2026-12-24. Mean, sigma (n − 1), min and max are over 30 samples at tt_27C_0v60 with fixed seeds.
+
+| figure | range | mean | sigma | min | max | unit | limit | source | run | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| X-to-Y offset V(X) − V(P) | 2 kHz | 0.798 | 4.23 | -8.09 | 8.33 | mV | sigma ≤ 6; mean -2 to 2 | extraction | lubfilter offset | met |
+| X-to-Y offset V(X) − V(P) | 20 kHz | 1.22 | 4.70 | -8.80 | 9.43 | mV | sigma ≤ 6; mean -2 to 2 | extraction | lubfilter offset | met |
+| start-up time from 0 V | 2 kHz | 0.636 | 0.060 | 0.537 | 0.755 | ms | ≤ 10 | extraction | lubfilter startup | met |
+| start-up time from 0 V | 20 kHz | 0.065 | 0.011 | 0.050 | 0.084 | ms | ≤ 10 | extraction | lubfilter startup | met |
+| supply rejection to VOUT at f_nom/2 | 2 kHz | 41.8 | 2.07 | 37.6 | 46.3 | dB | ≥ 30 | extraction | lubfilter psr | met |
+| supply rejection to VOUT at f_nom/2 | 20 kHz | 35.5 | 1.62 | 32.9 | 40.7 | dB | ≥ 30 | extraction | lubfilter psr | met |
+| output offset V(VOUT) − V(VLP) | 2 kHz | -1.66 | 4.51 | -12.5 | 6.54 | mV | recorded | extraction | lubfilter offset | recorded |
+| output offset V(VOUT) − V(VLP) | 20 kHz | 0.110 | 6.14 | -16.6 | 10.8 | mV | recorded | extraction | lubfilter offset | recorded |
+
+<!-- results:mismatch end -->
+
+## 7. Noise
+
+The output noise of section 5 is integrated from 10 Hz to ten times the pole frequency over
+the density shown below, which the noise bench takes from ngspice's .noise analysis with
+the filter in low-pass. Both are estimates. The bench adds the body noise of the
+res_xhigh_po resistors, which the PDK's model leaves out.
+
+![Output noise density](plots/noise.png)
+
+## 8. Dynamic range and figure of merit
+
+The dynamic range DR is the rms amplitude at 1 % THD over the integrated output noise of
+section 7. The figure of merit is P/(2 f0 DR), with P = VDD × IDD and f0 the band-pass
+centre. The following table gives both at each corner and range.
+
+<!-- results:merit begin -->
+
+Generated by tools/results.py from build/signoff/lubfilter/spec/values.csv, the run `signoff run signoff/lubfilter.toml` of 2026-12-24. P is VDD times the idd bench's current, f0 the bp bench's centre and the noise the noise bench's .noise estimate, all on the extraction. make sweeps has not been run (no build/sweeps), so the amplitude at 1 % THD and what depends on it read not run.
+
+| range | corner | P (nW) | f0 (Hz) | noise (µVrms) | amplitude at 1 % THD (mVpp) | DR (dB) | P/(2 f0 DR) (fJ) |
+|---|---|---|---|---|---|---|---|
+| 2 kHz | tt | 39.8 | 1971 | 173 | not run | not run | not run |
+| 2 kHz | ss | 30.8 | 1560 | 144 | not run | not run | not run |
+| 2 kHz | ff | 53.2 | 2460 | 204 | not run | not run | not run |
+| 20 kHz | tt | 140 | 19209 | 231 | not run | not run | not run |
+| 20 kHz | ss | 111 | 14913 | 189 | not run | not run | not run |
+| 20 kHz | ff | 171 | 24454 | 291 | not run | not run | not run |
+
+<!-- results:merit end -->
+
+The amplitude at 1 % THD is read from the sweep of THD against amplitude at f_nom/10 that
+`make sweeps` records and draws below.
+
+![THD against amplitude](plots/thd_amplitude.png)
+
+## 9. Conveyor
+
+The conveyor's own figures are fitted by the model bench at each corner and range, the
+bias being scaled with the range. The last column gives, for comparison, the "this work"
+column of Table 5 of "A 0.3 V Nanowatt Bulk-Driven CCII in 0.18-µm CMOS for Ultra-Low-Power
+Current-Mode Interfaces", a post-layout simulation at 0.3 V. That paper gives no X-port
+inductance. Note that its RX is a resistance at low frequency, while the X port here is RX
+in series with LX.
+
+<!-- results:conveyor begin -->
+
+The model bench has not been run (no build/signoff/lubfilter/spec/model), so its figures read not run.
+
+| figure | unit | 2 kHz tt | 2 kHz ss | 2 kHz ff | 20 kHz tt | 20 kHz ss | 20 kHz ff | source | run | 0.3 V bulk-driven CCII |
+|---|---|---|---|---|---|---|---|---|---|---|
+| supply | V | 0.600 | 0.540 | 0.660 | 0.600 | 0.540 | 0.660 | | | 0.30 |
+| voltage transfer β0, Y to X |  | not run | not run | not run | not run | not run | not run | not run | lubfilter model | 0.9452 |
+| β −3 dB bandwidth | kHz | not run | not run | not run | not run | not run | not run | not run | lubfilter model | 22.95 |
+| current transfer α0, X to Z |  | not run | not run | not run | not run | not run | not run | not run | lubfilter model | 0.9609 |
+| α −3 dB bandwidth | kHz | not run | not run | not run | not run | not run | not run | not run | lubfilter model | 63.95 |
+| X resistance RX | kΩ | not run | not run | not run | not run | not run | not run | not run | lubfilter model | 46730 |
+| X inductance LX | H | not run | not run | not run | not run | not run | not run | not run | lubfilter model | – |
+| Y resistance RY | GΩ | not run | not run | not run | not run | not run | not run | not run | lubfilter model | 392 |
+| Z resistance RZ | MΩ | not run | not run | not run | not run | not run | not run | not run | lubfilter model | 1204 |
+| conveyor power | nW | not run | not run | not run | not run | not run | not run | not run | lubfilter model | 2.388 |
+
+<!-- results:conveyor end -->
+
+## 10. Behavioural model
+
+model/lubfilter.va describes the conveyor as β(s), α(s), RX + sLX and RZ together with the
+passive network, and takes its parameters from the model bench's fit at the same corner.
+The model and the transistors are run in the same band-pass, low-pass and supply benches,
+and the following table gives how far they differ. The centre frequency is a row of the
+specification, and the other lines are recorded.
+
+<!-- results:model begin -->
+
+The model bench has not been run (no build/signoff/lubfilter/spec/model), so its figures read not run.
+
+| figure | unit | 2 kHz tt | 2 kHz ss | 2 kHz ff | 20 kHz tt | 20 kHz ss | 20 kHz ff | limit | source | run | status |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| band-pass centre, transistors | Hz | not run | not run | not run | not run | not run | not run | recorded | not run | lubfilter model | recorded |
+| band-pass centre, model | Hz | not run | not run | not run | not run | not run | not run | recorded | not run | lubfilter model | recorded |
+| centre frequency, \|model / transistors − 1\| | % | not run | not run | not run | not run | not run | not run | ≤ 10 | not run | lubfilter model | not run |
+| Q, \|model / transistors − 1\| | % | not run | not run | not run | not run | not run | not run | recorded | not run | lubfilter model | recorded |
+| low-pass gain at f_nom/10, model − transistors | dB | not run | not run | not run | not run | not run | not run | recorded | not run | lubfilter model | recorded |
+| supply rejection at f_nom/2, model − transistors | dB | not run | not run | not run | not run | not run | not run | recorded | not run | lubfilter model | recorded |
+
+<!-- results:model end -->
+
+## 11. Stability and start-up
+
 The follower's loop gain, broken at XF with the filter as its load, is shown below. The
-Z output closes a second, positive loop through P, so the loop gain starts negative, at
-−26 to −46 over the corners (t0 of the loop bench in the run of section 4), and the margin
-is the phase travelled past 180° at the unity crossing.
+Z output closes a second, positive loop through P, so the loop gain starts negative (its
+low-frequency value is given in section 5) and the margin is the phase travelled past 180°
+at the unity crossing. Start-up from 0 V is given in sections 5 and 6.
 
 ![Follower loop gain](plots/loop.png)
 
-## 5. Recorded behaviour
+## 12. Logic
 
-These figures are recorded at the three corners and are not rows of the specification.
+lubfilter contains no logic. RANGE is a static level decoded by one inverter of two
+transistors in lub_bias, so the specification's logic checks (a self-checking bench around
+the model, a reset test in Icarus and the OpenROAD flow) have nothing to judge and are not
+run.
+
+## 13. Recorded behaviour
+
+The following figures are recorded at the three corners and are not rows of the
+specification. They come from the schematic run of 2026-12-24, before the core was drawn,
+and are not written by tools/results.py.
 
 | condition | figure |
 |---|---|
 | band-pass supply rejection, VCM from an unfiltered 1 MΩ VDD/2 divider (psrdiv) | 3.3 to 4.9 dB |
 | RANGE step to the 20 kHz range, V(VOUT) − V(VLP) kick and settling to 2 mV (rangestep) | 15 to 25 mV, within 0.07 ms |
 | RANGE step to the 2 kHz range, kick and settling to 2 mV (rangestep) | 24 to 300 mV, within 1.16 ms |
-| X-port impedance of the conveyor at f0 (loop bench fixture) | 291 to 528 kΩ |
-| V(VOUT) − V(VLP) sigma, 30 samples at tt (offset bench) | 4.5 mV (2 kHz), 6.1 mV (20 kHz) |
 
-The last two lines come from the run of section 4, on the extracted core; the psrdiv and
-rangestep lines from the schematic run of 2026-12-24, before the core was drawn.
+## 14. Layout
 
 ![Layout of the conveyor core](plots/layout.png)
 
-The core is drawn as one cell of 58.6 by 141.4 µm (8288 µm², `make layout`): the input
-pair as an ABBA common centroid with each half in its own n-well and n-tap ring inside a
-p-tap guard ring, the loads interdigitated, each X-stage half interleaved with its Z copy,
-and the lead resistor RZ as a row of poly strips.
+The core is drawn as one cell of 58.6 by 141.4 µm (8288 µm², `make layout`). The input
+pair is an ABBA common centroid with each half in its own n-well and n-tap ring inside a
+p-tap guard ring. The loads are interdigitated, each X-stage half is interleaved with its
+Z copy, and the lead resistor RZ is a row of poly strips.
 
-The plots are drawn by tools/plots.py (`make plots`) from the raw files of the run of
-section 4, and the layout by tools/layout_png.py (`make layout-png`) from
+## 15. Regenerating this datasheet
+
+`make results` rewrites the tables from the last `signoff run` of each configuration and
+the last `make sweeps`, and stops naming the file when a figure is missing. `make plots`
+draws the responses, the loop gain and the noise density from the raw files of the run of
+section 5, `make sweeps` draws thd_amplitude.png, and `make layout-png` draws the layout from
 build/gds/lub_ccii.gds.
