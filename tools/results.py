@@ -681,8 +681,8 @@ def conveyor_table(config):
                 "figures read not run." % config)
     else:
         text = source_line(config, stamp, "/model/CORNER_rng_R/command.log") + (
-            " The figures are fitted by the model bench to AC and DC simulations of the "
-            "conveyor alone at each corner and range, on the %s." % source)
+            " The model bench fits these figures to AC and DC simulations of the conveyor core "
+            "with lub_bias at each corner and range, on the %s." % source)
     return "\n".join(["", text, ""] + lines + [""]) + "\n"
 
 

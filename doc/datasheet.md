@@ -13,7 +13,8 @@ The filter's figures come from transistor-level simulation at the three corners
 tt_27C_0v60, ss_0C_0v54 and ff_70C_0v66. Their source reads "extraction" because the
 conveyor core lub_ccii is simulated from the extraction of its layout (layout/core.py),
 while the bias block and the passive network are simulated from their schematics. The
-conveyor's own figures in section 9 are fitted to simulations of the extracted core alone.
+conveyor's own figures in section 9 are fitted to simulations of the extracted core and its
+bias block, with the ports held by the fixture instead of the passive network.
 Figures of the behavioural model (model/lubfilter.va) are marked "model". These are its
 agreement with the transistors in section 10 and the amplitude at 1 % THD behind the
 dynamic range of section 8. Noise figures are ngspice .noise estimates. Every table names
