@@ -226,6 +226,24 @@ and its present result.
      - `make sim` at each corner and range, exit status
      - met: `make sim` exits 0 at each of the three corners in both ranges, printing only that
        range's rows; the follower's headroom rows are reported as open on signoff/pending
+   * - F12
+     - no bench drove VHP: the high-pass response and the 2 kHz range's −20 dB high-pass gain
+       were stated but never simulated
+     - minor
+     - the recorded bench hp drives VHP through 1 kOhm with VLP on VCM and VBP on VSS and
+       prints the gain at 10 f_nom; the datasheet's responses show all three modes
+     - bench hp at each corner and range (no row), test case hp_known
+     - met: −21.0 dB (2 kHz range) and −1.7 dB (20 kHz range) at tt, signoff sim hp on the
+       extracted core; the 20 kHz range's loss is the conveyor's β bandwidth near 200 kHz
+   * - F13
+     - the model's THD was three times lower than the transistors' (design note 27)
+     - minor
+     - P's current with the rails' junctions, R_X against V(P) and X's curvature under load
+       fitted from loaded fixtures (design note 27)
+     - make sweeps: model against the thd and thd400 benches at each corner and range
+     - within 30 % at tt and ff and at ss in the 2 kHz range; at ss in the 20 kHz range
+       0.68 % against 1.14 % at 400 mVpp, a watch item: the dynamic range given there is
+       optimistic
 
 3. Changes since the review
 ===========================
@@ -251,3 +269,11 @@ review yet:
 - The 2 kHz-only NMOS fingers of the X stage and its Z copy take their gates through RZ,
   a 3.6 MOhm poly resistor inside the drawn core, which makes a lead network at H (design
   note 21); the pair and loads grew to 185 and 133 um² a device (design note 18).
+- The behavioural model model/lubfilter.va is fitted at each corner and range by the bench
+  `model` (tools/fit.py) from simulations of the extracted core and its bias block, and
+  checked against the transistors' band-pass, low-pass and supply benches (rows
+  model_fc_2k, model_fc_20k; design notes 25 to 28). `make sweeps` records THD against
+  amplitude on it.
+- Two planted circuit faults were added (design note 29): the Z copy of the X stage's NMOS
+  drawn as the replica's one finger (caught by q_20k) and C2's range bank of nine units
+  (caught by bp_fc_2k).

@@ -59,6 +59,8 @@ def plot_responses():
             axis.semilogx(frequency, lowpass, "C0" + style, label="low-pass, " + label)
             frequency, bandpass = response("bp", corner, rng)
             axis.semilogx(frequency, bandpass, "C1" + style, label="band-pass, " + label)
+            frequency, highpass = response("hp", corner, rng)
+            axis.semilogx(frequency, highpass, "C2" + style, label="high-pass, " + label)
         axis.set_title(title)
         axis.set_xlabel("frequency (Hz)")
         axis.set_ylim(-60, 5)

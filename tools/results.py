@@ -83,6 +83,7 @@ FIGURES = {
 # figures that benches print beside their rows: (figure, label, unit)
 RECORDED = (
     ("bp.peak_gain_db", "band-pass peak gain", "dB"),
+    ("hp.gain_db", "high-pass gain at 10 f_nom", "dB"),
     ("loop.t0", "follower loop gain at low frequency", ""),
     ("loop.ugf_hz", "follower loop unity-gain frequency", "Hz"),
     ("loop.zx_kohm", "X-port impedance at f_nom", "kΩ"),

@@ -113,8 +113,8 @@ without trimming (design notes, "Band-pass centre out of the window at ss and ff
 
 In the 2 kHz range the banks tie to VSS, so only the base capacitor meets VBP and VHP:
 band-pass and high-pass gain is then about 20 dB lower (band-pass peak −21.1 dB at tt
-against −1.0 dB in the 20 kHz range, bp bench in the run above) while the pole, Q and the
-low-pass response are unchanged. VCM must be filtered: ripple on VCM reaches VOUT as a
+against −1.0 dB in the 20 kHz range, bp bench in the run above; high-pass gain at 10 f_nom
+in the datasheet, hp bench) while the pole, Q and the low-pass response are unchanged. VCM must be filtered: ripple on VCM reaches VOUT as a
 low-pass input does, and with VCM taken from an unfiltered VDD/2 divider the band-pass
 supply rejection is only 3.3 to 4.9 dB (bench psrdiv, schematic run of 2026-12-24 before
 the core was drawn). A step of RANGE from the 20 kHz to the 2 kHz range kicks the output
@@ -129,7 +129,9 @@ reset test in Icarus and the OpenROAD flow) have nothing to judge and are not ru
     make sim RANGE=slow CORNER=ss_0C_0v54    # every transistor bench at one corner and range
     make layout                              # draw the conveyor core: build/gds/lub_ccii.gds
     make pex                                 # extract it and run the filter on the extraction
-    make test                                # tests, layout, sign-off of signoff/*.toml, open items
+    make model                               # compile model/lubfilter.va: build/model/lubfilter.osdi
+    make sweeps                              # THD against amplitude on the model, with transistor points
+    make test                                # tests, model, layout, sign-off of signoff/*.toml, open items
 
 `make sim` takes RANGE=slow|fast and CORNER=tt_27C_0v60|ss_0C_0v54|ff_70C_0v66 and stops
 with the list of valid values on anything else. `make tables` runs tools/tables.py, which
@@ -138,12 +140,21 @@ pfet_01v8_lvt) at the three corners and writes gm/ID, gmb/ID and bulk-driven tab
 build/tables/, with a sizing summary in build/tables/summary.txt. `make sim` simulates the
 extraction of build/gds/lub_ccii.gds, so run `make layout` first. `make plots` draws the
 datasheet's curves and `make layout-png` the layout picture; `make results` rewrites the
-results tables. `make model` and `make sweeps` are not built yet and exit non-zero saying
-so.
+results tables.
 
-The targets install the Python packages they use (numpy, pytest, gdstk; matplotlib for the
-plots) from requirements.txt. The project also needs, on the machine, ngspice 45, Magic,
-netgen and KLayout (which signoff drives for DRC, LVS and extraction), the sky130A kit under
+The behavioural model model/lubfilter.va has the pins of the lubfilter subcircuit, so a
+chip-level bench can load it with `pre_osdi build/model/lubfilter.osdi` and instantiate
+`N1 VDD VSS IBIAS RANGE VLP VBP VHP VOUT lubfilter_model` with a `.model lubfilter_model
+lubfilter` card. Its parameters are fitted at one corner and range by the bench `model`
+(tools/fit.py), which writes the card to build/model/fit/CORNER_rng_R.mod. `make sweeps`
+fits the model at each corner and range, runs the low-pass THD deck on it from 50 to
+600 mVpp, runs the transistor benches thd and thd400 beside it, and writes
+build/sweeps/thd_amplitude.csv, build/sweeps/dynamic_range.csv and
+doc/plots/thd_amplitude.png.
+
+The targets install the Python packages they use (numpy, scipy, pytest, gdstk; matplotlib
+for the plots) from requirements.txt. The project also needs, on the machine, ngspice 45,
+OpenVAF (the Verilog-A compiler for the model), Magic, netgen and KLayout (which signoff drives for DRC, LVS and extraction), the sky130A kit under
 PDK_ROOT and the sign-off command `signoff`. `signoff` judges every figure against the
 specification; its last line is the verdict, and only SIGNOFF PASS is signed off. The
 configurations end as follows: lub_ccii SIGNOFF PASS; lubfilter and crossings SIGNOFF OPEN,
@@ -154,9 +165,10 @@ every item that fails being on signoff/pending.
 | folder | content |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, the reason for each size beside the device |
-| benches/ | plain ngspice decks, one per figure: bp, lp, psr, noise, thd, thd400, idd, offset, loop, startup, late; psrdiv and rangestep (recorded, no rows); rc_check for the passive block alone |
+| benches/ | plain ngspice decks, one per figure: bp, lp, psr, noise, thd, thd400, idd, offset, loop, startup, late; hp, psrdiv and rangestep (recorded, no rows); rc_check for the passive block alone |
+| model/ | lubfilter.va, the behavioural model (OpenVAF, `make model`) |
 | layout/ | core.py: the conveyor core drawn with gdstk (`make layout`) |
-| tools/ | measure.py (figures and guards from ngspice raw files), rawfile.py, tables.py, plots.py, layout_png.py, results.py, sim.py (`make sim`) |
-| tests/ | pytest tests of measure.py; tests/cases/ holds their inputs and the generator that writes them; tests/faults/ the planted layout fault |
+| tools/ | measure.py (figures and guards from ngspice raw files), rawfile.py, fit.py (the bench `model`: block simulations, the model's fit and its check), sweeps.py (`make sweeps`), tables.py, plots.py, layout_png.py, results.py, sim.py (`make sim`) |
+| tests/ | pytest tests of measure.py, results.py and sweeps.py; tests/cases/ holds their inputs and the generator that writes them; tests/faults/ the planted faults (one in the layout, two in the circuit) |
 | signoff/ | lubfilter.limits.toml and lub_ccii.limits.toml (locked), lubfilter.toml, lub_ccii.toml, crossings.toml, pending |
 | doc/ | datasheet.md and its plots (doc/plots/, drawn by tools/plots.py and tools/layout_png.py), design-notes.md, design_review.rst (the review record: every finding, the run that shows it, its present result) |

@@ -58,12 +58,12 @@ With an ideal conveyor and R1 = R2 = R, C1 = C2 = C, the output is
     V(VOUT) · (s²C²R² + sCR + 1) = V(VLP) + sCR · V(VBP) + s²C²R² · V(VHP)
 
 In the 2 kHz range the banks are tied to VSS, so only the base capacitor meets VBP and VHP.
-Band-pass and high-pass gain is then 20 dB lower (band-pass peak gain in section 5), while
-the pole, Q and the low-pass response are unchanged. The responses of the lp and bp benches
-are shown below. No bench drives VHP, so the high-pass response and its gain are not
-simulated.
+Band-pass and high-pass gain is then 20 dB lower (band-pass peak gain and high-pass gain in
+section 5), while the pole, Q and the low-pass response are unchanged. The responses of the
+lp, bp and hp benches are shown below. In the 20 kHz range the high-pass gain at 10 f_nom
+falls short of 0 dB because the conveyor's β bandwidth (section 9) lies near 200 kHz.
 
-![Low-pass and band-pass responses](plots/responses.png)
+![Low-pass, band-pass and high-pass responses](plots/responses.png)
 
 ## 5. Electrical characteristics
 

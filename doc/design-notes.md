@@ -305,6 +305,66 @@ passives low (2613 Hz with 13 fingers against 2600 at most). Q is now 1.00 to 1.
 1.05 to 1.18 over the corners, and the larger pair and loads of note 18 moved it up by
 about 0.1 at ff in the 20 kHz range, where it is closest to its limit.
 
+## 25. The model's supply rejection 19 dB off
+
+The first fit of the model took the supply's effect on X and on P's current as two real
+numbers read at f_nom/2, where the coupling is mostly through capacitance. The model then
+rejected the supply by 23 dB flat from 50 Hz up, against 41.6 dB at f_nom/2 and rising
+20 dB a decade below it on the transistors (bench model, tt_27C_0v60, 2 kHz range,
+psr_err_db −19.3). In the filter no DC current leaves X, so the Z copy carries none of
+the supply's X current into P, and P's own supply current, the fixture's Z current less
+the copy of its X current, is 0.7 nS at 1 Hz against 35 nS read at f_nom/2. Fix: both
+paths are fitted as a + s b from 1 Hz to f_nom, from the fixture's X current as measured.
+The model's supply rejection is now within 0.53 dB of the transistors' at every corner
+and range (make sweeps, model bench runs).
+
+## 26. The model's 20 kHz centre 4 % high and Q 6 % off
+
+The follower loop was first fitted as two poles. In the 20 kHz range the fit left 10 %
+rms error, because the X port's resistance rises with frequency there (100 kOhm at 1 kHz,
+212 kOhm at 30 kHz, tt), which two poles cannot give. The model's centre was 4.2 % high
+and Q 5.7 % off (bench model, tt_27C_0v60, 20 kHz range). Fix: the loop gain has a zero,
+A(s) = a0 (1 + s tauz) / ((1 + s tau1)(1 + s tau2)). The centre error fell to 2.4 % and
+Q's to 0.4 %. In that range a0 settles on its upper bound, 1e5, with ro growing with it,
+because only their ratio, R_X, is defined by the port; the bound does not move R_X.
+
+## 27. The model's THD three times too low
+
+With X's transfer and P's current fitted as ninth-degree polynomials over the whole
+supply, the model gave 0.059 % THD at tt against 0.154 % on the transistors (300 mVpp,
+2 kHz range), and 0.017 % against 0.062 % in the 20 kHz range. Two causes were found. P's
+current is a few picoamperes at mid-supply and several nanoamperes at the rails, where
+the pair's junctions conduct; a polynomial rings across the middle and adds harmonics of
+its own. And the follower's distortion in the filter comes mostly from its X port under
+load: 10 nA of capacitor current at the tone flows through R_X, which varies by ±15 % over
+the swing in the 2 kHz range and by more at ss in the 20 kHz range, and X's voltage bends
+with its current. Fix: P's current is a cubic plus one exponential towards each rail; R_X
+and L_X scale with a sixth-degree function of V(P) read from two conveyors with ±5 nA
+into X; X moves by a square and a cube of its current. The model's THD at 300 and
+400 mVpp is now within 30 % of the transistors' at tt and ff in both ranges and at ss in
+the 2 kHz range; at ss in the 20 kHz range it is 0.68 % against 1.14 % at 400 mVpp, so the
+amplitude at 1 % THD that the model gives there is too high (make sweeps).
+
+## 28. The loaded X fixture without a DC path
+
+The fixture that sweeps a current into X with Y and Z on VCM failed at ss in the 20 kHz
+range (singular matrix, gmin stepping failed): with X on a current source alone, that
+conveyor's X port has no other DC path. Fix: X rests on 1 GOhm to VCM, which takes 20 pA
+at the ends of the ±20 nA sweep. Under signoff's ngspice settings (HSPICE compatibility)
+every point of these sweeps needs gmin stepping, and the first loaded sweeps, at 2.5 mV
+and 0.5 nA steps, ran for more than seven minutes at tt; they now take 20 mV and 4 nA
+steps, and a whole model bench run takes about two minutes.
+
+## 29. A planted fault in a drawn cell
+
+The filter's rows are judged on the extraction of the drawn core, so a planted fault in a
+cell of lub_ccii must change the drawing too: a patch to cells/lub_zmirror.spice alone
+would leave the extraction, and every row, as they were. The fault that draws the Z copy
+of the X stage's NMOS with the replica's one finger edits both the cell and
+layout/core.py's row table and names `make layout` as its build; Q in the 20 kHz range
+then falls to 0.67 to 0.73 against 0.85 at least. After reverting such a patch by hand,
+run `make layout` again before any bench.
+
 ## Open
 
 - The conveyor's X-port impedance at f_nom is 291 to 528 kOhm over the corners (loop bench,
@@ -316,3 +376,5 @@ about 0.1 at ff in the 20 kHz range, where it is closest to its limit.
   at ff is 1.18 against 1.2: both margins are thin.
 - The follower's headroom rows (note 19) and the stretch rows for 40 dB supply rejection
   (35.7 dB at ss in the 20 kHz range) are missed and listed on signoff/pending.
+- The model's THD at ss in the 20 kHz range is 0.68 % against the transistors' 1.14 % at
+  400 mVpp (note 27), so the dynamic range it gives there is optimistic.
