@@ -9,7 +9,7 @@ RANGE    ?= slow
 CORNER   ?= tt_27C_0v60
 STAMP    := build/.python-deps
 
-.PHONY: all tables sim test pending plots results layout layout-png pex model sweeps clean
+.PHONY: all tables sim test pending plots results recorded layout layout-png pex model sweeps clean
 
 all: test
 
@@ -46,7 +46,12 @@ test: $(STAMP)
 plots: $(STAMP)
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	@test -d build/signoff/lubfilter/spec || signoff run signoff/lubfilter.toml
+	@test -d build/recorded || $(MAKE) --no-print-directory recorded
 	$(PYTHON) tools/plots.py
+
+# ---- benches that no row reads (hp, psrdiv, rangestep) at every corner: build/recorded/
+recorded: $(STAMP) layout
+	$(PYTHON) tools/recorded.py
 
 # ---- results tables of README and datasheet, from the last sign-off runs
 results:

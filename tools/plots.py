@@ -20,6 +20,9 @@ import rawfile  # noqa: E402
 
 RUNS = os.path.join("build", "signoff", "lubfilter", "spec")
 OUT = os.path.join("doc", "plots")
+# benches with no row, which `signoff run` leaves out: tools/recorded.py runs them
+RECORDED = os.path.join("build", "recorded")
+RECORDED_BENCHES = ("hp",)
 CORNERS = (("tt_27C_0v60", "tt 27 C 0.60 V", "-"),
            ("ss_0C_0v54", "ss 0 C 0.54 V", "--"),
            ("ff_70C_0v66", "ff 70 C 0.66 V", ":"))
@@ -27,6 +30,12 @@ RANGES = ((0, "2 kHz range"), (1, "20 kHz range"))
 
 
 def folder(bench, corner, rng):
+    if bench in RECORDED_BENCHES:
+        path = os.path.join(RECORDED, "%s_%s_rng%d" % (bench, corner, rng), "spec", bench,
+                            "%s_rng_%d.0" % (corner, rng))
+        if not os.path.isdir(path):
+            sys.exit("plots.py: %s: missing; run `make recorded` first" % path)
+        return path
     path = os.path.join(RUNS, bench, "%s_rng_%d" % (corner, rng))
     if not os.path.isdir(path):
         sys.exit("plots.py: %s: missing; run `signoff run signoff/lubfilter.toml` first" % path)
@@ -50,7 +59,6 @@ def response(bench, corner, rng):
     return plot.scale, 20 * np.log10(gain)
 
 
-# No bench drives VHP, so only low-pass (lp) and band-pass (bp) responses exist.
 def plot_responses():
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     for axis, (rng, title) in zip(axes, RANGES):
