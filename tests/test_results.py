@@ -221,3 +221,20 @@ def test_main_stops_on_a_missing_log(monkeypatch, tmp_path, capsys):
     assert "command.log: missing" in capsys.readouterr().err
     # nothing is half written
     assert all((tmp_path / target).read_text() == text for target in results.TARGETS)
+
+
+# ---- make recorded
+
+def test_recorded_logs_known(monkeypatch):
+    monkeypatch.setattr(results, "RECORDED_FOLDER", case("recorded_known"))
+    hp = results.read_figures(results.recorded_log("hp", "tt_27C_0v60", 0), ["gain_db"])
+    assert hp["gain_db"] == pytest.approx(-20.98)
+    step = results.read_figures(results.recorded_log("rangestep", "tt_27C_0v60", None),
+                                ["kick_down_mv", "settle_down_ms"])
+    assert step == {"kick_down_mv": pytest.approx(272.7), "settle_down_ms": pytest.approx(0.863)}
+
+
+def test_recorded_log_missing(monkeypatch):
+    monkeypatch.setattr(results, "RECORDED_FOLDER", case("recorded_known"))
+    missing(lambda: results.read_figures(results.recorded_log("hp", "ss_0C_0v54", 1),
+                                         ["gain_db"]), "hp_ss_0C_0v54_rng1", "missing")
