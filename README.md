@@ -155,11 +155,18 @@ doc/plots/thd_amplitude.png.
 
 The targets install the Python packages they use (numpy, scipy, pytest, gdstk; matplotlib
 for the plots) from requirements.txt. The project also needs, on the machine, ngspice 45,
-OpenVAF (the Verilog-A compiler for the model), Magic, netgen and KLayout (which signoff drives for DRC, LVS and extraction), the sky130A kit under
-PDK_ROOT and the sign-off command `signoff`. `signoff` judges every figure against the
+OpenVAF (the Verilog-A compiler for the model), Magic, netgen and KLayout (which signoff
+drives for DRC, LVS and extraction), the sky130A kit under PDK_ROOT and the sign-off
+command `signoff`. `signoff` judges every figure against the
 specification; its last line is the verdict, and only SIGNOFF PASS is signed off. The
-configurations end as follows: lub_ccii SIGNOFF PASS; lubfilter and crossings SIGNOFF OPEN,
-every item that fails being on signoff/pending.
+configurations end as follows under `signoff run`: lub_ccii and crossings SIGNOFF PASS,
+lubfilter SIGNOFF OPEN, every item that fails being on signoff/pending.
+
+`signoff run --release` was run once on each configuration (2026-12-24). lub_ccii and
+crossings end SIGNOFF PASS. lubfilter ends SIGNOFF FAIL, on the two follower headroom rows
+follower_vds_2k and follower_vds_20k (2.48 and 1.37 kT/q against 4), which analysis and
+three recorded attempts show out of reach at 0.54 V (design note 19); its stretch rows for
+40 dB supply rejection, missed at ss, stand as stretch rows.
 
 ## 4. Files
 
