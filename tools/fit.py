@@ -518,6 +518,24 @@ def model_card(params):
 INCLUDE = re.compile(r"^\.include\s+\.\./cells/\S+\s*$", re.I)
 
 
+def model_body(body):
+    """Deck lines BODY with the model in place of the filter: the instance xdut becomes
+    ndut of lubfilter_model, xdut.p and xdut.x its internal nodes, the model is loaded at
+    the start of .control, and .nodeset lines go (they name the filter's nodes)."""
+    model = []
+    for line in body:
+        if re.match(r"^xdut\s", line, re.I):
+            line = re.sub(r"^xdut(\s.*\s)lubfilter\s*$", r"ndut\1lubfilter_model", line,
+                          flags=re.I)
+        if line.lower().startswith(".nodeset"):
+            continue
+        line = line.replace("xdut.p", "ndut#p").replace("xdut.x", "ndut#x")
+        if line.strip().lower() == ".control":
+            line = ".control\npre_osdi " + OSDI
+        model.append(line)
+    return model
+
+
 def bench_decks(bench, env, card):
     """The project's deck of BENCH, as signoff would run it on the transistors, and with
     the model in place of the filter."""
@@ -526,20 +544,8 @@ def bench_decks(bench, env, card):
     body = [line for line in lines[1:] if not INCLUDE.match(line)]
     transistor = [lines[0], ".include " + env["header"], ".include " + env["netlist"],
                   ".include " + os.path.join(ROOT, "cells", "lubfilter.spice")] + body
-    model = [lines[0], ".include " + env["header"], card.rstrip("\n")]
-    found = False
-    for line in body:
-        if re.match(r"^xdut\s", line, re.I):
-            line = re.sub(r"^xdut(\s.*\s)lubfilter\s*$", r"ndut\1lubfilter_model", line,
-                          flags=re.I)
-            found = True
-        if line.lower().startswith(".nodeset"):
-            continue
-        line = line.replace("xdut.p", "ndut#p").replace("xdut.x", "ndut#x")
-        if line.strip().lower() == ".control":
-            line = ".control\npre_osdi " + OSDI
-        model.append(line)
-    if not found:
+    model = [lines[0], ".include " + env["header"], card.rstrip("\n")] + model_body(body)
+    if not any(line.startswith("ndut") for line in model):
         raise FitError("benches/%s.sp: no 'xdut ... lubfilter' line" % bench)
     return "\n".join(transistor) + "\n", "\n".join(model) + "\n"
 

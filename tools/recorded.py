@@ -12,44 +12,29 @@ build/recorded/BENCH_CORNER_rngR/. Exits 1 when a run prints no figures.
 
 import concurrent.futures
 import os
-import subprocess
 import sys
-import tomllib
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CONFIG = "signoff/lubfilter.toml"
-LIMITS = os.path.join(ROOT, "signoff", "lubfilter.limits.toml")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import sweeps  # noqa: E402
+
+ROOT = sweeps.ROOT
 OUT = os.path.join(ROOT, "build", "recorded")
 RUNS = (("hp", (0, 1)), ("psrdiv", (0, 1)), ("rangestep", (None,)))
 WORKERS = 4
 
 
-def corners():
-    with open(LIMITS, "rb") as handle:
-        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
-
-
 def run(bench, corner, rng):
-    """One bench at one corner, in range RNG or, for None, the deck's own."""
-    if rng is None:
-        out = os.path.join(OUT, "%s_%s" % (bench, corner))
-        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out]
-        prefix = "%s %s" % (bench, corner)
-    else:
-        out = os.path.join(OUT, "%s_%s_rng%d" % (bench, corner, rng))
-        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at",
-                   "rng=%d" % rng, "--out", out]
-        prefix = "%s %s rng=%d" % (bench, corner, rng)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    if not any(line.startswith(prefix) for line in result.stdout.splitlines()):
-        return "%s: no figures (exit %d)\n%s%s" % (" ".join(command), result.returncode,
-                                                  result.stdout, result.stderr)
+    """One bench at one corner, in range RNG or, for None, the deck's own; a failure's text."""
+    name = "%s_%s" % (bench, corner) + ("" if rng is None else "_rng%d" % rng)
+    try:
+        sweeps.signoff_sim(bench, corner, rng, os.path.join(OUT, name))
+    except sweeps.SweepError as error:
+        return str(error)
     return None
 
 
 def main():
-    jobs = [(bench, corner, rng) for bench, ranges in RUNS for corner in corners()
+    jobs = [(bench, corner, rng) for bench, ranges in RUNS for corner in sweeps.corners()
             for rng in ranges]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         failures = [failure for failure in pool.map(lambda job: run(*job), jobs) if failure]

@@ -22,7 +22,6 @@ import concurrent.futures
 import csv
 import datetime
 import os
-import re
 import subprocess
 import sys
 import tomllib
@@ -30,13 +29,14 @@ import tomllib
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import fit  # noqa: E402
 import measure  # noqa: E402
 import rawfile  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/lubfilter.toml"
 LIMITS = os.path.join(ROOT, "signoff", "lubfilter.limits.toml")
-OSDI = os.path.join(ROOT, "build", "model", "lubfilter.osdi")
+OSDI = fit.OSDI
 OUT = os.path.join(ROOT, "build", "sweeps")
 PLOT = os.path.join(ROOT, "doc", "plots", "thd_amplitude.png")
 AMPLITUDES_MVPP = list(range(50, 601, 25))
@@ -56,12 +56,15 @@ def corners():
 
 
 def signoff_sim(bench, corner, rng, out):
-    """Runs one bench at one corner through signoff; the figures of its first line."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", "rng=%d" % rng,
-               "--out", out]
+    """Runs one bench at one corner through signoff, in range RNG or, for None, in the
+    deck's own; the figures of its first line."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out]
+    prefix = "%s %s" % (bench, corner)
+    if rng is not None:
+        command += ["--at", "rng=%d" % rng]
+        prefix += " rng=%d" % rng
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
-    prefix = "%s %s rng=%d" % (bench, corner, rng)
     lines = [line for line in result.stdout.splitlines() if line.startswith(prefix)]
     if not lines:
         raise SweepError("%s: no figures (exit %d)\n%s%s" % (" ".join(command), result.returncode,
@@ -77,65 +80,49 @@ def signoff_sim(bench, corner, rng, out):
 
 
 def model_deck(bench_text, header, card, amplitude_v):
-    """benches/thd.sp with the filter replaced by the model and the tone set to AMPLITUDE_V."""
+    """benches/thd.sp with the filter replaced by the model, the tone set to AMPLITUDE_V and
+    only VOUT and VIN saved and written."""
     lines = bench_text.splitlines()
-    deck = [lines[0], ".include " + header, ".include " + card, ".param amp=%g" % amplitude_v]
-    stimulus = instance = 0
+    body = []
+    stimulus = 0
     after_tran = in_save = False
     for line in lines[1:]:
         lowered = line.strip().lower()
-        if re.match(r"^\.include\s+\.\./cells/", lowered) or lowered.startswith(".nodeset"):
-            continue
-        if in_save and lowered.startswith("+"):
+        if fit.INCLUDE.match(line) or (in_save and lowered.startswith("+")):
             continue
         in_save = False
         if lowered.startswith("save "):
-            deck.append("save v(vdd) v(range) v(vout) v(vin)")
+            body.append("save v(vdd) v(range) v(vout) v(vin)")
             in_save = True
             continue
         if STIMULUS in line:
             line = line.replace(STIMULUS, "sin(0 {amp} {fsig})")
             stimulus += 1
-        if re.match(r"^xdut\s", lowered):
-            line = re.sub(r"^xdut(\s.*\s)lubfilter\s*$", r"ndut\1lubfilter_model", line,
-                          flags=re.I)
-            instance += 1
-        if lowered == ".control":
-            line = ".control\npre_osdi " + OSDI
-        if lowered.startswith("tran "):
-            after_tran = True
-            deck.append(line)
-            continue
+        # the follower's probes after tran name the filter's inner nets
         if after_tran and lowered.startswith("write "):
-            deck.append("write thd.raw v(vout) v(vin)")
+            body.append("write thd.raw v(vout) v(vin)")
             after_tran = False
             continue
         if after_tran:
             continue
-        deck.append(line)
-    text = "\n".join(deck) + "\n"
-    if stimulus != 1 or instance != 1 or "xdut" in text.lower():
+        after_tran = lowered.startswith("tran ")
+        body.append(line)
+    model = fit.model_body(body)
+    text = "\n".join([lines[0], ".include " + header, ".include " + card,
+                      ".param amp=%g" % amplitude_v] + model) + "\n"
+    instances = sum(1 for line in model if line.startswith("ndut"))
+    if stimulus != 1 or instances != 1 or "xdut" in text.lower():
         raise SweepError("benches/thd.sp: its stimulus, its filter instance or its probes are "
                          "not as sweeps.py expects")
     return text
 
 
 def model_point(folder, deck, rng):
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "thd.sp"), "w") as handle:
-        handle.write(deck)
+    try:
+        fit.ngspice(folder, "thd", deck, ["thd.raw"])
+    except fit.FitError as error:
+        raise SweepError(str(error))
     raw = os.path.join(folder, "thd.raw")
-    if os.path.exists(raw):
-        os.remove(raw)
-    with open(os.path.join(folder, "thd.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "thd.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-    with open(os.path.join(folder, "thd.log")) as log:
-        bad = [line.strip() for line in log if measure_error(line)]
-    if result.returncode or bad or not os.path.exists(raw):
-        raise SweepError("%s: ngspice failed (%s)" % (folder, "; ".join(bad[:2]) or
-                                                       "exit %d" % result.returncode))
     plots = [plot for plot in rawfile.read(raw) if "transient" in plot.plotname.lower()]
     if not plots:
         raise SweepError("%s: no transient plot" % raw)
@@ -145,10 +132,6 @@ def model_point(folder, deck, rng):
     except ValueError as error:
         raise SweepError("%s: %s" % (raw, error))
     return thd
-
-
-def measure_error(line):
-    return re.search(r"^\s*error|\berror:|singular matrix|timestep too small", line, re.I)
 
 
 def crossing(points):
