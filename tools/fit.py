@@ -487,9 +487,12 @@ def fit_passives(env, rng):
 
     c1, _ = capacitance(omega, -y("vbp", "p"))
     c2, _ = capacitance(omega, -y("vhp", "n"))
-    cp, gp = capacitance(omega, y("p", "p") + y("vlp", "p") + y("vbp", "p") + y("x", "p") +
-                         y("n", "p"))
-    cn, gn = capacitance(omega, y("n", "n") + y("x", "n") + y("vhp", "n") + y("p", "n"))
+    # the conductance to VSS is the leak at the sweep's lowest frequency: above it the
+    # resistors' distributed capacitance adds a real part rising with frequency
+    own_p = y("p", "p") + y("vlp", "p") + y("vbp", "p") + y("x", "p") + y("n", "p")
+    own_n = y("n", "n") + y("x", "n") + y("vhp", "n") + y("p", "n")
+    cp, gp = capacitance(omega, own_p)[0], float(own_p[0].real)
+    cn, gn = capacitance(omega, own_n)[0], float(own_n[0].real)
     cxr, _ = capacitance(omega, y("x", "x") + y("n", "x") + y("p", "x"))
     cbp, _ = capacitance(omega, y("vbp", "vbp") + y("p", "vbp"))
     chp, _ = capacitance(omega, y("vhp", "vhp") + y("n", "vhp"))

@@ -315,7 +315,7 @@ psr_err_db −19.3). In the filter no DC current leaves X, so the Z copy carries
 the supply's X current into P, and P's own supply current, the fixture's Z current less
 the copy of its X current, is 0.7 nS at 1 Hz against 35 nS read at f_nom/2. Fix: both
 paths are fitted as a + s b from 1 Hz to f_nom, from the fixture's X current as measured.
-The model's supply rejection is now within 0.53 dB of the transistors' at every corner
+The model's supply rejection is now within 0.52 dB of the transistors' at every corner
 and range (make sweeps, model bench runs).
 
 ## 26. The model's 20 kHz centre 4 % high and Q 6 % off
@@ -326,7 +326,10 @@ rms error, because the X port's resistance rises with frequency there (100 kOhm 
 and Q 5.7 % off (bench model, tt_27C_0v60, 20 kHz range). Fix: the loop gain has a zero,
 A(s) = a0 (1 + s tauz) / ((1 + s tau1)(1 + s tau2)). The centre error fell to 2.4 % and
 Q's to 0.4 %. In that range a0 settles on its upper bound, 1e5, with ro growing with it,
-because only their ratio, R_X, is defined by the port; the bound does not move R_X.
+because only their ratio, R_X, is defined by the port; the bound does not move R_X. The
+first, unbounded fit also overflowed, and numpy's warnings, which echo the source line
+(yxx = ...), reached signoff as figures yxx and error with no value. The fit now runs
+inside bounds on every parameter and prints no warning.
 
 ## 27. The model's THD three times too low
 
@@ -362,8 +365,20 @@ cell of lub_ccii must change the drawing too: a patch to cells/lub_zmirror.spice
 would leave the extraction, and every row, as they were. The fault that draws the Z copy
 of the X stage's NMOS with the replica's one finger edits both the cell and
 layout/core.py's row table and names `make layout` as its build; Q in the 20 kHz range
-then falls to 0.67 to 0.73 against 0.85 at least. After reverting such a patch by hand,
+then falls to 0.67 to 0.73 against 0.85 at least (`signoff run signoff/lubfilter.toml
+--only faults`, 2026-12-24). After reverting such a patch by hand,
 run `make layout` again before any bench.
+
+## 30. The model's output 0.4 mV below X at DC
+
+Read at the operating point, the model's band-pass bench put VOUT 0.4 mV below X at ss in
+the 20 kHz range, where the transistors' VOUT sits within 3 µV of X (bench model,
+ss_0C_0v54, 20 kHz range). The leak of N and P to VSS had been taken as the mean real part
+of the passive network's admittance over 0.1 to 4 f_nom, 0.54 nS, which is mostly the
+resistors' distributed capacitance acting at the upper frequencies; the leak itself is
+4 pS. Fix: the leak is the real part at the sweep's lowest frequency. VP, VX and VOUT of
+the model now match the transistors' within 0.02 mV, and its low-pass gain error fell from
+0.18 to 0.009 dB at most over the corners (make sweeps, model bench runs).
 
 ## Open
 
