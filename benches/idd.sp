@@ -8,7 +8,8 @@ lubfilter bench: idle supply current
 Vvdd    vdd 0 pwl(0 0 100u {vdd})
 Vvddb   vddb 0 pwl(0 0 100u {vdd})
 Vibs    ibsup 0 pwl(0 0 100u {vdd})
-Ibias   ibsup ibias pwl(0 0 100u 5n)
+.param ibias=5n
+Ibias   ibsup ibias pwl(0 0 100u {ibias})
 Vrange  range 0 pwl(0 0 100u {rng*vdd})
 Vcm     vcm 0 pwl(0 0 100u {vdd/2})
 

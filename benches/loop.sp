@@ -9,7 +9,8 @@ lubfilter bench: follower loop gain, broken at XF
 * supplies and bias
 Vvdd    vdd 0 {vdd}
 Vibs    ibsup 0 {vdd}
-Ibias   ibsup ibias 5n
+.param ibias=5n
+Ibias   ibsup ibias {ibias}
 Vrange  range 0 {rng*vdd}
 Vcm     vcm 0 {vdd/2}
 
@@ -34,7 +35,7 @@ Iprobe  0 x dc 0 ac 0
 * filter's Z path, and nothing of it hangs on the device's bias lines
 Vvddrx  vddrx 0 {vdd}
 Vibsrx  ibsuprx 0 {vdd}
-Ibiasrx ibsuprx ibiasrx 5n
+Ibiasrx ibsuprx ibiasrx {ibias}
 xbiasrx vddrx 0 ibiasrx range nbiasrx pbiasrx nbiasqrx pbiasqrx slowrx lub_bias
 xrx     vddrx 0 vcm xrx xrx vcm nbiasrx pbiasrx nbiasqrx pbiasqrx slowrx lub_ccii
 Irx     0 xrx dc 0 ac 0

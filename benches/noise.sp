@@ -6,7 +6,8 @@ lubfilter bench: low-pass output noise
 * supplies and bias
 Vvdd    vdd 0 {vdd}
 Vibs    ibsup 0 {vdd}
-Ibias   ibsup ibias 5n
+.param ibias=5n
+Ibias   ibsup ibias {ibias}
 Vrange  range 0 {rng*vdd}
 Vcm     vcm 0 {vdd/2}
 

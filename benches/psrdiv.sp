@@ -8,7 +8,8 @@ lubfilter bench: band-pass supply rejection with VCM from a VDD/2 divider
 * supplies and bias
 Vvdd    vdd 0 {vdd} ac 1
 Vibs    ibsup 0 {vdd}
-Ibias   ibsup ibias 5n
+.param ibias=5n
+Ibias   ibsup ibias {ibias}
 Vrange  range 0 {rng*vdd}
 
 * the IP's own supply current, apart from the divider's

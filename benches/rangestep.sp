@@ -8,7 +8,8 @@ lubfilter bench: settling after a RANGE step
 * supplies and bias, RANGE stepped with 1 us edges
 Vvdd    vdd 0 {vdd}
 Vibs    ibsup 0 {vdd}
-Ibias   ibsup ibias 5n
+.param ibias=5n
+Ibias   ibsup ibias {ibias}
 Vrange  range 0 pwl(0 0 20m 0 20.001m {vdd} 40m {vdd} 40.001m 0)
 Vcm     vcm 0 {vdd/2}
 

@@ -6,7 +6,8 @@ lubfilter bench: start-up from a 0 V supply
 * supplies and bias
 Vvdd    vdd 0 pwl(0 0 100u {vdd})
 Vibs    ibsup 0 pwl(0 0 100u {vdd})
-Ibias   ibsup ibias pwl(0 0 100u 5n)
+.param ibias=5n
+Ibias   ibsup ibias pwl(0 0 100u {ibias})
 Vrange  range 0 pwl(0 0 100u {rng*vdd})
 Vcm     vcm 0 pwl(0 0 100u {vdd/2})
 

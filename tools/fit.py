@@ -108,7 +108,7 @@ def vector(plot, name):
 # ---- block decks
 
 SUPPLY = """Vibs{k} ibsup{k} 0 {vdd}
-Ibias{k} ibsup{k} ibias{k} 5n
+Ibias{k} ibsup{k} ibias{k} {{ibias}}
 Vrange{k} range{k} 0 {vrange}
 XB{k} {bsup} 0 ibias{k} range{k} nbias{k} pbias{k} nbiasq{k} pbiasq{k} slow{k} lub_bias
 """
@@ -122,7 +122,8 @@ def conveyor(k, vdd, vrange, supply, y, x, z):
 
 
 def head(title, env):
-    return "%s\n.include %s\n.include %s\n" % (title, env["header"], env["netlist"])
+    # IBIAS is 5 nA unless the header sets it: a later .param wins
+    return "%s\n.param ibias=5n\n.include %s\n.include %s\n" % (title, env["header"], env["netlist"])
 
 
 def dc_deck(env, rng):
