@@ -2,20 +2,28 @@
 # Makefile  lubfilter build, simulation and sign-off
 # ----------------------------------------------------------------------------
 
-PYTHON   ?= python3
+# the Python packages live in a virtual environment under build/, so that a system
+# python3 that its distribution marks externally managed serves as well (finding G6);
+# its bin/ leads PATH, so the sign-off's post commands (python3 tools/...) run in it too
+VENV     := build/venv
+PYTHON   := $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 RANGE    ?= slow
 CORNER   ?= tt_27C_0v60
 STAMP    := build/.python-deps
 
-.PHONY: all tables sim test pending plots results recorded layout layout-png pex model sweeps clean
+.PHONY: all tables sim test pending plots results recorded layout extracted layout-png pex model sweeps clean
 
 all: test
 
-# ---- Python packages (numpy for the tools, pytest for the tests)
+# ---- Python packages (numpy and scipy for the tools, gdstk for the layout, pytest for
+# the tests), in the virtual environment
 $(STAMP): requirements.txt
 	@mkdir -p build
+	@test -x $(PYTHON) || python3 -m venv $(VENV) || { \
+		echo "python: python3 -m venv failed (Debian and Ubuntu: apt-get install python3-venv)" >&2; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
@@ -27,7 +35,7 @@ tables: $(STAMP)
 	$(PYTHON) tools/tables.py
 
 # ---- transistor benches of one range at one corner, on the drawn core
-sim: $(STAMP) layout
+sim: $(STAMP) extracted
 	$(PYTHON) tools/sim.py $(RANGE) $(CORNER)
 
 # ---- measurement tests, the model, the drawn core, sign-off of every configuration,
@@ -35,7 +43,7 @@ sim: $(STAMP) layout
 test: $(STAMP)
 	$(PYTHON) -m pytest tests -q
 	$(MAKE) --no-print-directory model
-	$(MAKE) --no-print-directory layout
+	$(MAKE) --no-print-directory extracted
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -50,11 +58,11 @@ plots: $(STAMP)
 	$(PYTHON) tools/plots.py
 
 # ---- benches that no row reads (hp, psrdiv, rangestep) at every corner: build/recorded/
-recorded: $(STAMP) layout
+recorded: $(STAMP) extracted
 	$(PYTHON) tools/recorded.py
 
 # ---- results tables of README and datasheet, from the last sign-off runs
-results:
+results: $(STAMP)
 	$(PYTHON) tools/results.py
 
 pending:
@@ -64,17 +72,20 @@ pending:
 layout: $(STAMP)
 	$(PYTHON) layout/core.py build/gds/lub_ccii.gds
 
+# ---- the drawn core's extraction with RZ's lengths times {rtc}, on which every
+# configuration signs lub_ccii off (their `extracted` key): build/extracted/lub_ccii_rtc.spice
+extracted: layout
+	$(PYTHON) tools/rtc_extract.py signoff/lub_ccii.toml lub_ccii
+
 layout-png: layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/layout_png.py build/gds/lub_ccii.gds doc/plots/layout.png
 
-# ---- the drawn core extracted by signoff (build/extracted/lub_ccii.spice), and the
-# band-pass filter run on that extraction at CORNER in both ranges. signoff sim builds
-# its own extraction of the listed layout: it must equal the one written here, and its
-# closing line must not name lub_ccii among the schematics. Its exit status is not
-# used: a run in one range misses the other range's rows.
-pex: layout
-	signoff extract signoff/lub_ccii.toml lub_ccii
+# ---- the drawn core's extraction with {rtc} (build/extracted/lub_ccii_rtc.spice), and
+# the band-pass filter run on it at CORNER in both ranges. signoff sim must run that
+# netlist (the `extracted` key), and its closing line must not name lub_ccii among the
+# schematics. Its exit status is not used: a run in one range misses the other range's rows.
+pex: extracted
 	@mkdir -p build/pex; status=0; \
 	for rng in 0 1; do \
 		out=build/pex/bp_rng$$rng; \
@@ -84,8 +95,9 @@ pex: layout
 			cat $$out.log >&2; echo "pex: no bp figures in range $$rng" >&2; status=1; continue; fi; \
 		if grep "^Not a sign-off" $$out.log | grep -q "lub_ccii"; then \
 			echo "pex: lub_ccii was simulated as its schematic" >&2; status=1; fi; \
-		if ! cmp -s $$out/netlists/lub_ccii.spice build/extracted/lub_ccii.spice; then \
-			echo "pex: the run's core netlist is not build/extracted/lub_ccii.spice" >&2; status=1; fi; \
+		if ! head -1 $$out/netlists/lub_ccii.spice | grep -q "extracted by the project" || \
+		   [ "$$(grep -c '\*rtc}' $$out/netlists/lub_ccii.spice)" != "$$(grep -c '\*rtc}' build/extracted/lub_ccii_rtc.spice)" ]; then \
+			echo "pex: the run's core netlist is not build/extracted/lub_ccii_rtc.spice" >&2; status=1; fi; \
 		echo "extracted core, range $$rng: $$(grep "^bp $(CORNER) rng=$$rng" $$out.log)"; \
 	done; exit $$status
 
@@ -99,7 +111,7 @@ build/model/lubfilter.osdi: model/lubfilter.va
 
 # ---- THD against amplitude on the model fitted at each corner, with the transistor
 # points at 300 and 400 mVpp: build/sweeps/*.csv, doc/plots/thd_amplitude.png
-sweeps: $(STAMP) model layout
+sweeps: $(STAMP) model extracted
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/sweeps.py
 

@@ -21,7 +21,10 @@ Rshp    0 vhp 1k
 .include ../cells/lub_ccii.spice
 .include ../cells/lubfilter.spice
 xdut    vdd 0 ibias range vlp vbp vhp vout lubfilter
-Cload   vout 0 100f
+* the unbuffered load on VOUT that the rows assume; make recorded steps it to 0.1, 0.5,
+* 1 and 2 pF (tools/recorded.py)
+.param cload=100f
+Cload   vout 0 {cload}
 
 * the filter's nodes near mid-supply for the operating point: on the extracted core
 * ngspice's Newton search can settle on a false point above VDD at ss 70 C (design notes)

@@ -4,8 +4,9 @@
 * R1 VLP to P, R2 X to N; C1 P to VBP, C2 N to VHP (MIM top plates on P, N).
 * SLOW high (2 kHz range): each bank's plate to VSS, ten times the capacitance.
 * SLOW low (20 kHz range): the bank floats, a keeper holds its plate at P or N.
-* Totals at tt 27 C with 30 fF outside at P, 100 fF at N: 3.88 pF and 38.6 pF
-* (benches/rc_check.sp); R and the bank are centred in the filter at 0.95 of f_nom.
+* Totals at tt 27 C with 30 fF outside at P, 100 fF at N: 3.89 pF and 39.8 pF
+* (benches/rc_check.sp). R is centred in the filter at 0.95 of f_nom; the bank centres
+* the 2 kHz range between the crossings (design note 31).
 * Every res_xhigh_po length carries {rtc}: ngspice drops the kit's tc1, tc2.
 * res_high_po lengths do not: ngspice applies that model's own tc.
 .subckt lub_rc P X N VLP VBP VHP SLOW VSS
@@ -77,30 +78,32 @@ XC1A P VBP sky130_fd_pr__cap_mim_m3_1 w=29.08 l=29.075
 XC1B P VBP sky130_fd_pr__cap_mim_m3_1 w=29.08 l=29.075
 * met3 bottom plate to substrate (Magic: 12.37 aF/um^2, 40.99 aF/um, 0.14 um margin)
 CC1_PLATE VBP VSS {2*((29.08+0.28)*(29.075+0.28)*12.37e-18+2*(29.08+29.075+0.56)*40.99e-18)}
-* bank: 20 units, about 34.8 pF: nine times the 20 kHz total plus the plate's share,
-* trimmed so that the filter's 2 kHz pole is a tenth of its 20 kHz pole
-XC1_BANK1  P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC1_BANK2  P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC1_BANK3  P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC1_BANK4  P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC1_BANK5  P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC1_BANK6  P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC1_BANK7  P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC1_BANK8  P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC1_BANK9  P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC1_BANK10 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC1_BANK11 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC1_BANK12 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC1_BANK13 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC1_BANK14 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC1_BANK15 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC1_BANK16 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC1_BANK17 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC1_BANK18 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC1_BANK19 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC1_BANK20 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
+* bank: 20 units of 29.95 um, about 36 pF (2 kHz total 10.2 times the 20 kHz one). Units
+* of 29.46 um set the 2 kHz pole at a tenth of the 20 kHz pole, but left the centre at
+* ss 0 C with the passives low 0.8 % under 2600 Hz; 3.4 % more area centres it between
+* that crossing (2506 Hz) and ff 70 C with them high (1449 Hz), 3.5 % inside each limit
+XC1_BANK1  P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC1_BANK2  P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC1_BANK3  P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC1_BANK4  P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC1_BANK5  P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC1_BANK6  P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC1_BANK7  P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC1_BANK8  P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC1_BANK9  P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC1_BANK10 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC1_BANK11 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC1_BANK12 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC1_BANK13 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC1_BANK14 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC1_BANK15 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC1_BANK16 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC1_BANK17 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC1_BANK18 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC1_BANK19 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC1_BANK20 P plate_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
 * bank met3 bottom plates, 20 separate units
-CC1_BANK_PLATE plate_p VSS {20*((29.46+0.28)*(29.46+0.28)*12.37e-18+2*(29.46+29.46+0.56)*40.99e-18)}
+CC1_BANK_PLATE plate_p VSS {20*((29.95+0.28)*(29.95+0.28)*12.37e-18+2*(29.95+29.95+0.56)*40.99e-18)}
 * range switch
 * l=1 beats short l here (reverse short-channel effect); w=8 for 12 kOhm at
 * ss 0 C, 0.54 V gate; off: 61 pA from P at ff 70 C
@@ -124,28 +127,28 @@ XC2B N VHP sky130_fd_pr__cap_mim_m3_1 w=28.47 l=28.475
 * met3 bottom plate to substrate
 CC2_PLATE VHP VSS {2*((28.47+0.28)*(28.475+0.28)*12.37e-18+2*(28.47+28.475+0.56)*40.99e-18)}
 * bank: as at P
-XC2_BANK1  N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC2_BANK2  N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC2_BANK3  N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC2_BANK4  N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC2_BANK5  N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC2_BANK6  N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC2_BANK7  N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC2_BANK8  N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC2_BANK9  N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC2_BANK10 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC2_BANK11 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC2_BANK12 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC2_BANK13 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC2_BANK14 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC2_BANK15 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC2_BANK16 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC2_BANK17 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC2_BANK18 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC2_BANK19 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
-XC2_BANK20 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
+XC2_BANK1  N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC2_BANK2  N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC2_BANK3  N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC2_BANK4  N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC2_BANK5  N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC2_BANK6  N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC2_BANK7  N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC2_BANK8  N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC2_BANK9  N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC2_BANK10 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC2_BANK11 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC2_BANK12 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC2_BANK13 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC2_BANK14 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC2_BANK15 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC2_BANK16 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC2_BANK17 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC2_BANK18 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC2_BANK19 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
+XC2_BANK20 N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
 * bank met3 bottom plates
-CC2_BANK_PLATE plate_n VSS {20*((29.46+0.28)*(29.46+0.28)*12.37e-18+2*(29.46+29.46+0.56)*40.99e-18)}
+CC2_BANK_PLATE plate_n VSS {20*((29.95+0.28)*(29.95+0.28)*12.37e-18+2*(29.95+29.95+0.56)*40.99e-18)}
 * range switch, as at P
 XM2_SWITCH plate_n SLOW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * keeper, n-well on N, as at P

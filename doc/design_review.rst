@@ -68,8 +68,11 @@ layout) unless another bench is named.
      - ripple on a VDD/2 VCM reaches the output in band-pass use
      - serious
      - the datasheet requires a filtered VCM
-     - a recorded divider bench (not built yet)
-     - 3.3 to 4.9 dB over the corners (schematic run before the core was drawn), as the finding predicts; the README and datasheet require a filtered VCM
+     - the recorded divider bench psrdiv (benches/psrdiv.sp, run by `make recorded` at the
+       three corners, both ranges, on the extracted core)
+     - as the finding predicts: 4.2 to 4.9 dB (2 kHz range) and 4.5 to 4.9 dB (20 kHz range)
+       over the corners (the datasheet's recorded runs); the README and datasheet require a
+       filtered VCM
    * - R9
      - the loop cannot be broken in the drawn core
      - serious

@@ -55,17 +55,20 @@ def corners():
         return [corner["name"] for corner in tomllib.load(handle)["corner"]]
 
 
-def signoff_sim(bench, corner, rng, out):
+def signoff_sim(bench, corner, rng, out, at=None):
     """Runs one bench at one corner through signoff, in range RNG or, for None, in the
-    deck's own; the figures of its first line."""
+    deck's own, with the deck parameters AT (name: value) set; the figures of its first
+    line."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out]
     prefix = "%s %s" % (bench, corner)
     if rng is not None:
         command += ["--at", "rng=%d" % rng]
-        prefix += " rng=%d" % rng
+    for name, value in sorted((at or {}).items()):
+        command += ["--at", "%s=%s" % (name, value)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
-    lines = [line for line in result.stdout.splitlines() if line.startswith(prefix)]
+    lines = [line for line in result.stdout.splitlines()
+             if line.startswith(prefix) and line[len(prefix):][:1] in (" ", ":")]
     if not lines:
         raise SweepError("%s: no figures (exit %d)\n%s%s" % (" ".join(command), result.returncode,
                                                              result.stdout, result.stderr))

@@ -128,10 +128,11 @@ reset test in Icarus and the OpenROAD flow) have nothing to judge and are not ru
 
     make sim RANGE=slow CORNER=ss_0C_0v54    # every transistor bench at one corner and range
     make layout                              # draw the conveyor core: build/gds/lub_ccii.gds
+    make extracted                           # its extraction with RZ's lengths times {rtc}
     make pex                                 # extract it and run the filter on the extraction
     make model                               # compile model/lubfilter.va: build/model/lubfilter.osdi
     make sweeps                              # THD against amplitude on the model, with transistor points
-    make recorded                            # benches with no row (hp, psrdiv, rangestep) at each corner
+    make recorded                            # benches with no row (hp, psrdiv, rangestep, loads on VOUT) at each corner
     make test                                # tests, model, layout, sign-off of signoff/*.toml, open items
 
 `make sim` takes RANGE=slow|fast and CORNER=tt_27C_0v60|ss_0C_0v54|ff_70C_0v66 and stops
@@ -139,7 +140,9 @@ with the list of valid values on anything else. `make tables` runs tools/tables.
 sweeps the four SKY130 1.8 V core devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8,
 pfet_01v8_lvt) at the three corners and writes gm/ID, gmb/ID and bulk-driven tables to
 build/tables/, with a sizing summary in build/tables/summary.txt. `make sim` simulates the
-extraction of build/gds/lub_ccii.gds, so run `make layout` first. `make plots` draws the
+extraction of build/gds/lub_ccii.gds with RZ's lengths times {rtc}
+(build/extracted/lub_ccii_rtc.spice, written by tools/rtc_extract.py from `signoff
+extract`), which it builds first. `make plots` draws the
 datasheet's curves and `make layout-png` the layout picture; `make results` rewrites the
 results tables.
 
@@ -154,7 +157,10 @@ build/sweeps/thd_amplitude.csv, build/sweeps/dynamic_range.csv and
 doc/plots/thd_amplitude.png.
 
 The targets install the Python packages they use (numpy, scipy, pytest, gdstk; matplotlib
-for the plots) from requirements.txt. The project also needs, on the machine, ngspice 45,
+for the plots) from requirements.txt into a virtual environment, build/venv, made with the
+machine's python3 (`python3 -m venv`; on Debian and Ubuntu that needs the package
+python3-venv, which .ci/run installs where it is missing); the Makefile puts build/venv/bin
+first on PATH, so the sign-off's post commands run in it too. The project also needs, on the machine, ngspice 45,
 OpenVAF (the Verilog-A compiler for the model), Magic, netgen and KLayout (which signoff
 drives for DRC, LVS and extraction), the sky130A kit under PDK_ROOT and the sign-off
 command `signoff`. `signoff` judges every figure against the
