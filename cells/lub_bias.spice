@@ -38,7 +38,11 @@ XMQD5  NBIASQ NBIASQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=4 ad=0.46 as=0.
 * 2 kHz range sat at |VGS| = |VDS| = 0.02 V, in triode, and the tail copied it 2.2 times.
 * always-on sink, one unit (2.5 nA)
 XMPN1  PD IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* nine units (22.5 nA) switched in by RANGE, so the line carries 10x in the fast range
+* eighteen units (45 nA) switched in by RANGE, so the line carries 19x in the fast range.
+* The second nine double the follower's tail, NBIAS and the gate-line sink in that
+* range: the loop's gain at 20 kHz then holds Q at 4 nA (1.35 at ff with nine) and the
+* D2 mirror pole moves up with the tail, which the crossing at ff with the passives
+* high needs at 6 nA
 XMPN9A PB9 IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPN9B PB9 IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPN9C PB9 IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -48,7 +52,16 @@ XMPN9F PB9 IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=
 XMPN9G PB9 IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPN9H PB9 IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPN9I PB9 IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* series switch: wide and short so its drop is a few mV at 22.5 nA
+XMPN9J PB9 IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPN9K PB9 IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPN9L PB9 IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPN9M PB9 IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPN9N PB9 IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPN9O PB9 IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPN9P PB9 IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPN9Q PB9 IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPN9R PB9 IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* series switch: wide and short so its drop is a few mV at 45 nA
 XMSW9  PD RANGE PB9 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * W/L 3 against the follower tail's 16 (w=64 l=4, eight fingers of 8 um). The ratio
 * is 5.3, not 4: XMBP carries 9 % more per square than the tail (|VDS| 0.5 V against
@@ -56,7 +69,8 @@ XMSW9  PD RANGE PB9 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd
 * returned). The tail runs 8 to 19 % above 10 and 100 nA (11.0, 10.8, 11.7 and 115,
 * 105, 119 nA at tt, ss, ff); the excess buys the follower's headroom at ss 0C (THD)
 * and its noise at ff 70C in the 20 kHz range.
-XMBP   PD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMBPA  PD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMBPB  PD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * common gate on NBIASQ: PD sits 0.11 V (tt) to 0.12 V (ff) above VSS. At ss 0C in the
 * fast range PBIAS is only 0.07 V: XMBC drops to triode, PD follows PBIAS to 0.06 V and
 * the sinks lose 12 %.
@@ -68,12 +82,20 @@ XMBS   PBIAS PBIASQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.
 XMBR   PD IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * range-scaled NMOS line
-* W/L 4, 4/3 of XMBP: 3.0 or 30 nA at tt
-XMNP   NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* W/L 2 diode of two units (w=4 l=4): 0.25 V (3.0 nA) or 0.32 V (30 nA) at tt; the
-* follower's gate-line sink copies 3/16 of it
+* W/L 8, two units of w=16 l=4, 4/3 of XMBP: 3.0 or 57 nA at tt
+XMNPA  NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNPB  NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* W/L 2 diode of two units (w=4 l=4): 0.25 V (3.0 nA) at tt; the follower's gate-line
+* sink copies 3/16 of it
 XMBN1  NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMBN2  NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two more units switched in by RANGE: in the 20 kHz range the diode is W/L 4, so the
+* gate-line sink copies 3/32 and stays near its former 20 kHz current while the line
+* doubles. At 3/16 it pulled VG down at ss 70C, 0.54 V and the supply rejection there
+* fell by 3 dB
+XMBN3  NB2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBN4  NB2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSWN  NBIAS RANGE NB2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * range inverter
 * long PMOS: an lvt PMOS at VSG = 0 leaks 0.4 nA per W/L 0.5 at ff 70C; L = 4 cuts it to 0.05 nA

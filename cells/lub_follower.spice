@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * Signal on M1's body (Y), feedback on M2's body (XF); gates on a common line
 * VG. H is the high-impedance output at M1's drain. Tail 10 nA (2 kHz range)
-* or 100 nA (20 kHz range) from PBIAS.
+* or 200 nA (20 kHz range) from PBIAS.
 * Offset: a threshold step of M1 or M2 reaches the input times gm/gmb (2.7 to 3.0), one of
 * M3 or M4 times gm_load/gmb (3.3 to 4.1). Pair and load area pay for it in loop margin,
 * which the lead network RZ in lub_xstage buys back (design notes 18 and 21).
@@ -12,9 +12,11 @@
 .subckt lub_follower VDD VSS Y XF H NBIAS PBIAS
 
 * tail
-* W/L 16 against the PBIAS transistor's 3 (w=12 l=4, held saturated): 11.0 / 10.8 / 11.7 nA
-* and 115 / 105 / 119 nA at tt / ss / ff, within 19 % of 10 and 100 nA
-XMT    S PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=129.16 ps=129.16
+* W/L 32 against the PBIAS transistor's 6 (two units of w=12 l=4, held saturated). The
+* 20 kHz range runs about 200 nA here; at W/L 16 that density put PBIAS 0.04 V above
+* VSS at ss 0C, 0.54 V, the PBIAS sinks fell into triode with PD and the supply reached
+* the tail through them (supply rejection 26 dB, design notes). Sixteen fingers of 8 um
+XMT    S PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=4 ad=37.12 as=37.12 pd=257.16 ps=257.16
 
 * bulk-driven pair
 * W/L 18: at ss 0C in the 20 kHz range VG sits near its floor and W/L alone places S

@@ -4,7 +4,7 @@
 * R1 VLP to P, R2 X to N; C1 P to VBP, C2 N to VHP (MIM top plates on P, N).
 * SLOW high (2 kHz range): each bank's plate to VSS, ten times the capacitance.
 * SLOW low (20 kHz range): the bank floats, a keeper holds its plate at P or N.
-* Totals at tt 27 C with 30 fF outside at P, 100 fF at N: 3.89 pF and 39.8 pF
+* Totals at tt 27 C with 30 fF outside at P, 100 fF at N: 4.04 pF and 40.0 pF
 * (benches/rc_check.sp). R is centred in the filter at 0.95 of f_nom; the bank centres
 * the 2 kHz range between the crossings (design note 31).
 * Every res_xhigh_po length carries {rtc}: ngspice drops the kit's tc1, tc2.
@@ -73,11 +73,14 @@ XR2_24 r2_23 r2_24 VSS sky130_fd_pr__res_high_po w=0.69 l=177.47
 XR2_25 r2_24 N     VSS sky130_fd_pr__res_high_po w=0.69 l=177.47
 
 * ---- P side
-* base C1: two units, about 3.4 pF; with the bank's plate, keeper, R1 and 30 fF: 3.88 pF
-XC1A P VBP sky130_fd_pr__cap_mim_m3_1 w=29.08 l=29.075
-XC1B P VBP sky130_fd_pr__cap_mim_m3_1 w=29.08 l=29.075
+* base C1: two units, about 3.5 pF; with the bank's plate, keeper, R1 and 30 fF: 4.04 pF.
+* 4.7 % more area than a tenth of the 2 kHz total: the conveyor's X-port impedance, which
+* had lowered the 20 kHz centre, fell to 0.6 of its former value when the follower's tail
+* doubled in that range, and the centre at ff 70C, 6 nA reached 25.9 kHz (limit 26)
+XC1A P VBP sky130_fd_pr__cap_mim_m3_1 w=29.756 l=29.750
+XC1B P VBP sky130_fd_pr__cap_mim_m3_1 w=29.756 l=29.750
 * met3 bottom plate to substrate (Magic: 12.37 aF/um^2, 40.99 aF/um, 0.14 um margin)
-CC1_PLATE VBP VSS {2*((29.08+0.28)*(29.075+0.28)*12.37e-18+2*(29.08+29.075+0.56)*40.99e-18)}
+CC1_PLATE VBP VSS {2*((29.756+0.28)*(29.750+0.28)*12.37e-18+2*(29.756+29.750+0.56)*40.99e-18)}
 * bank: 20 units of 29.95 um, about 36 pF (2 kHz total 10.2 times the 20 kHz one). Units
 * of 29.46 um set the 2 kHz pole at a tenth of the 20 kHz pole, but left the centre at
 * ss 0 C with the passives low 0.8 % under 2600 Hz; 3.4 % more area centres it between
@@ -121,11 +124,12 @@ XD1_WELL VSS P sky130_fd_pr__model__parasitic__diode_pd2nw area=8.1 perim=12.4
 CW1 plate_p VSS 5f
 
 * ---- N side
-* base C2: two units, about 3.3 pF; with the bank's plate, keeper, R2 and 100 fF: 3.81 pF
-XC2A N VHP sky130_fd_pr__cap_mim_m3_1 w=28.47 l=28.475
-XC2B N VHP sky130_fd_pr__cap_mim_m3_1 w=28.47 l=28.475
+* base C2: two units, about 3.4 pF; with the bank's plate, keeper, R2 and 100 fF: 3.97 pF;
+* 4.7 % more area, as C1
+XC2A N VHP sky130_fd_pr__cap_mim_m3_1 w=29.131 l=29.136
+XC2B N VHP sky130_fd_pr__cap_mim_m3_1 w=29.131 l=29.136
 * met3 bottom plate to substrate
-CC2_PLATE VHP VSS {2*((28.47+0.28)*(28.475+0.28)*12.37e-18+2*(28.47+28.475+0.56)*40.99e-18)}
+CC2_PLATE VHP VSS {2*((29.131+0.28)*(29.136+0.28)*12.37e-18+2*(29.131+29.136+0.56)*40.99e-18)}
 * bank: as at P
 XC2_BANK1  N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95
 XC2_BANK2  N plate_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95

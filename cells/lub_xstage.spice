@@ -37,38 +37,38 @@ XMNB    XB GI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=183.6 l=0.35 ad=53.24 as=53.
 * against ff_70C_0v66_phigh (53.3 / 53.1 degrees) and keeps the 20 kHz centre at ff
 * under 26 kHz (24.5 kHz). 32 strips of 0.35 x 15.5 um, about 3.6 MOhm at tt, in plain
 * lengths: a drawn cell's sizes cannot use {rtc} (design note 21)
-XRZ_1  GN   rz1  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_2  rz1  rz2  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_3  rz2  rz3  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_4  rz3  rz4  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_5  rz4  rz5  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_6  rz5  rz6  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_7  rz6  rz7  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_8  rz7  rz8  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_9  rz8  rz9  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_10 rz9  rz10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_11 rz10 rz11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_12 rz11 rz12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_13 rz12 rz13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_14 rz13 rz14 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_15 rz14 rz15 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_16 rz15 rz16 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_17 rz16 rz17 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_18 rz17 rz18 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_19 rz18 rz19 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_20 rz19 rz20 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_21 rz20 rz21 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_22 rz21 rz22 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_23 rz22 rz23 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_24 rz23 rz24 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_25 rz24 rz25 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_26 rz25 rz26 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_27 rz26 rz27 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_28 rz27 rz28 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_29 rz28 rz29 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_30 rz29 rz30 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_31 rz30 rz31 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
-XRZ_32 rz31 GI   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.5
+XRZ_1  GN   rz1  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_2  rz1  rz2  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_3  rz2  rz3  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_4  rz3  rz4  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_5  rz4  rz5  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_6  rz5  rz6  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_7  rz6  rz7  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_8  rz7  rz8  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_9  rz8  rz9  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_10 rz9  rz10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_11 rz10 rz11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_12 rz11 rz12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_13 rz12 rz13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_14 rz13 rz14 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_15 rz14 rz15 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_16 rz15 rz16 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_17 rz16 rz17 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_18 rz17 rz18 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_19 rz18 rz19 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_20 rz19 rz20 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_21 rz20 rz21 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_22 rz21 rz22 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_23 rz22 rz23 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_24 rz23 rz24 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_25 rz24 rz25 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_26 rz25 rz26 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_27 rz26 rz27 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_28 rz27 rz28 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_29 rz28 rz29 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_30 rz29 rz30 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_31 rz30 rz31 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XRZ_32 rz31 GI   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
 * drain switch, on in the 2 kHz range: the idle fingers' drains leave X in the fast range
 XMSN    X SLOW XB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
@@ -88,8 +88,8 @@ XMP8    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58
 * NMOS replica
 * 1/8 of MNA (one finger) and, switched in for the 2 kHz range, 50.15 um more, so that
 * the whole replica is 1/4 of MN in that range
-XMNRA1  K H VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
-XMNRB   KB GI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=50.15 l=0.35 ad=14.54 as=14.54 pd=100.9 ps=100.9
+XMNRA1  K H VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.125 l=0.35 ad=0.61625 as=0.61625 pd=4.83 ps=4.83
+XMNRB   KB GI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=52.275 l=0.35 ad=15.16 as=15.16 pd=105.13 ps=105.13
 XMSR    K SLOW KB VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 * fixed current I_A: three units of the PBIASQ diode (w=2 l=4), 7.5 nA
 XMA1    K PBIASQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -133,7 +133,7 @@ ROWS = [
     ]},
     # follower tail and gate-line diode
     {"name": "tail", "well": "row", "islands": [
-        {"fingers": ["XMT"] * 8},
+        {"fingers": ["XMT"] * 16},
         {"fingers": ["XMR"]},
     ]},
 ]

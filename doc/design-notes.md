@@ -380,6 +380,44 @@ resistors' distributed capacitance acting at the upper frequencies; the leak its
 the model now match the transistors' within 0.02 mV, and its low-pass gain error fell from
 0.18 to 0.009 dB at most over the corners (make sweeps, model bench runs).
 
+## 31. The 2 kHz centre 0.8 % inside its limit at one crossing (finding G5)
+
+At IBIAS 5 nA the 2 kHz range's band-pass centre spanned 1492 Hz (ff 70 C, 0.66 V, passives
+high) to 2578 Hz (ss 0 C, 0.54 V, passives low) against 1400 to 2600 Hz: 6.6 % inside the
+lower limit but 0.8 % inside the upper one, because the banks had been sized for a 2 kHz
+pole of exactly a tenth of the 20 kHz pole, while the X port (about 15 % of R in that
+range, note on the X port below) and the corners do not spread symmetrically about it.
+Fix: each bank's twenty MIM units grew from 29.46 to 29.95 um a side (3.4 % more area, the
+2 kHz total 10.2 times the 20 kHz one), which moves only the 2 kHz range. The span is now
+1449 to 2506 Hz, 3.5 % and 3.6 % inside the limits (bp bench at the six crossings,
+extracted core). A first step to 30.4 um moved the centre by 5.3 % instead of the 2.8 %
+that the bank's share of C predicted and put ff with high passives at 1411 Hz, 0.8 %
+inside the lower limit: the centre moves faster than the capacitance because the X port's
+phase changes with it.
+
+## 32. Python packages refused on a fresh machine (finding G6)
+
+`make test` installed requirements.txt with the python3 on PATH. A fresh Debian or Ubuntu
+machine has only the system's python3, which its distribution marks externally managed, so
+pip refused the install and .ci/run exited 2. Fix: the Makefile makes a virtual environment
+build/venv with `python3 -m venv`, installs the packages there, and puts build/venv/bin
+first on PATH, so that the sign-off's post commands (`python3 tools/measure.py ...`) run in
+it too; .ci/run installs python3-venv where ensurepip is missing.
+
+## 33. The core's extraction without {rtc}, and two ways the rewrite failed (finding P2)
+
+Magic writes the RZ strips with plain lengths, and ngspice drops res_xhigh_po's
+temperature coefficient, so the drawn RZ sat at its 27 C value at every corner (note 21).
+tools/rtc_extract.py writes signoff's extraction with every res_xhigh_po length as l times
+{rtc}, and each configuration signs lub_ccii off on it (the `extracted` key). Two first
+cuts failed. With the key set, `signoff extract` hands back the named file instead of
+Magic's netlist, so the script read its own output; it now extracts from a copy of the
+configuration without the key (build/rtc/). And signoff could not size {15.5*rtc} for its
+match against the schematic, which has plain lengths: the netlist now sets `.param rtc=1`
+ahead of the subcircuit, and each corner's rtc, written after the deck, is the one
+ngspice uses. With {rtc} back, the margin in the 20 kHz range at ff 70 C, 0.66 V with the
+passives high went from 53.1 to 55.6 degrees at 5 nA (loop bench, crossings).
+
 ## Open
 
 - The conveyor's X-port impedance at f_nom is 291 to 528 kOhm over the corners (loop bench,
