@@ -2,7 +2,7 @@
 * lub_bias.spice  bias lines and range inverter
 * ----------------------------------------------------------------------------
 * Unit current: the 5 nA IBIAS reference. Mirrors halve it to 2.5 nA a branch.
-* NBIAS/PBIAS carry 1x density in the 2 kHz range and 10x in the 20 kHz range;
+* NBIAS/PBIAS carry 1x density in the 2 kHz range and 19x in the 20 kHz range;
 * NBIASQ/PBIASQ stay at 1x. Every mirror is built from one unit device a side,
 * repeated, because this kit's models bin by finger width: copies of unequal width
 * differ by tens of mV of threshold.
@@ -63,12 +63,13 @@ XMPN9Q PB9 IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=
 XMPN9R PB9 IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * series switch: wide and short so its drop is a few mV at 45 nA
 XMSW9  PD RANGE PB9 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* W/L 3 against the follower tail's 16 (w=64 l=4, eight fingers of 8 um). The ratio
-* is 5.3, not 4: XMBP carries 9 % more per square than the tail (|VDS| 0.5 V against
-* 0.13 V) and runs 10 % short of 2.5 nA (sinks at 0.1 V, XMBC's current not quite
-* returned). The tail runs 8 to 19 % above 10 and 100 nA (11.0, 10.8, 11.7 and 115,
-* 105, 119 nA at tt, ss, ff); the excess buys the follower's headroom at ss 0C (THD)
-* and its noise at ff 70C in the 20 kHz range.
+* W/L 6, two units of w=12 l=4, against the follower tail's 32 (w=128 l=4, sixteen
+* fingers of 8 um). The ratio is 5.3, not 4: XMBP carries 9 % more per square than the
+* tail (|VDS| 0.5 V against 0.13 V) and runs 10 % short of its sinks' current (sinks at
+* 0.1 V, XMBC's current not quite returned). At half these sizes and nine switched sinks
+* the tail ran 8 to 19 % above 10 and 100 nA (11.0, 10.8, 11.7 and 115, 105, 119 nA at
+* tt, ss, ff); both doubled together, so the 2 kHz range keeps that density, and the
+* 20 kHz range's eighteen sinks give about 200 nA (design note 34).
 XMBPA  PD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMBPB  PD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * common gate on NBIASQ: PD sits 0.11 V (tt) to 0.12 V (ff) above VSS. At ss 0C in the
@@ -82,7 +83,7 @@ XMBS   PBIAS PBIASQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.
 XMBR   PD IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * range-scaled NMOS line
-* W/L 8, two units of w=16 l=4, 4/3 of XMBP: 3.0 or 57 nA at tt
+* W/L 8, two units of w=16 l=4, 4/3 of XMBP: 3.0 or 57 nA at tt (1x or 19x)
 XMNPA  NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMNPB  NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * W/L 2 diode of two units (w=4 l=4): 0.25 V (3.0 nA) at tt; the follower's gate-line

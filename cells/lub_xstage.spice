@@ -3,12 +3,12 @@
 * ----------------------------------------------------------------------------
 * MN is driven from H directly (GN = H, joined in lub_ccii). MP is driven through a
 * replica MNR: I(MPD) = I_A + I_MIN - I(MNR), and MP is four times MPD, so MP falls
-* as MN rises. MNR is 1/4 of MN in the 2 kHz range and 1/8 in the 20 kHz range, so
-* I_Q = 4 (I_A + I_MIN) / (1 + 4 I(MNR)/I(MN)) is 17 and 23 nA at tt (13.5 and 17 at
-* ss 0C, 26 and 35 at ff 70C, extracted core, with the PMOS path's former 0.5/1
-* fingers; supply current now 66.3 / 234 nA at tt), and the PMOS path carries half of the
-* stage's transconductance in the slow range but a third in the fast range, where its
-* two mirror poles would cost the loop its margin at ff 70C. Each mirror is made of
+* as MN rises. MNR is 1/4 of MN in the 2 kHz range and 1/16 in the 20 kHz range, so
+* I_Q = 4 (I_A + I_MIN) / (1 + 4 I(MNR)/I(MN)). With the former 1/8 it was 17 and 23 nA
+* at tt (13.5 and 17 at ss 0C, 26 and 35 at ff 70C, extracted core, with the PMOS path's
+* former 0.5/1 fingers); the supply current is now 66.3 / 391 nA at tt. The PMOS path
+* carries half of the stage's transconductance in the slow range but less in the fast
+* range, where its two mirror poles would cost the loop its margin at ff 70C. Each mirror is made of
 * repeated fingers of one size: this kit bins its models by finger width, and a
 * 1.25 um diode against 2.5 um output fingers had copied 2.5 times, not 4.
 .subckt lub_xstage VDD VSS H X GP GN GI NBIASQ PBIASQ SLOW
@@ -33,10 +33,10 @@ XMNB    XB GI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=183.6 l=0.35 ad=53.24 as=53.
 * lead network at H
 * the 2 kHz-only fingers (XMNB, XMNRB, the Z copy's XMNZB) take their gates from GI
 * behind RZ, so their capacitance gives H a zero and a pole around the loop's crossing
-* in the 20 kHz range; no DC flows in RZ. The strip length balances ss_0C_0v54_plow
-* against ff_70C_0v66_phigh (53.3 / 53.1 degrees) and keeps the 20 kHz centre at ff
-* under 26 kHz (24.5 kHz). 32 strips of 0.35 x 15.5 um, about 3.6 MOhm at tt, in plain
-* lengths: a drawn cell's sizes cannot use {rtc} (design note 21)
+* in the 20 kHz range; no DC flows in RZ. 32 strips of 0.35 x 6 um, about 1.4 MOhm at
+* tt: with the 20 kHz range's doubled tail the crossing sits higher, and 15.5 um strips
+* (3.6 MOhm) put the zero too low for it (design note 34). Plain lengths here; the
+* signed-off extraction carries l times {rtc} (tools/rtc_extract.py, design note 33)
 XRZ_1  GN   rz1  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
 XRZ_2  rz1  rz2  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
 XRZ_3  rz2  rz3  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
@@ -86,8 +86,10 @@ XMP7    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58
 XMP8    X GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS replica
-* 1/8 of MNA (one finger) and, switched in for the 2 kHz range, 50.15 um more, so that
-* the whole replica is 1/4 of MN in that range
+* 1/16 of MNA (half a finger, 2.125 um) and, switched in for the 2 kHz range, 52.275 um
+* more, so that the whole replica is still 1/4 of MN in that range. The 1/16 lowers the
+* PMOS path's share of the gain in the 20 kHz range, where the doubled tail brought the
+* crossing near that path's poles at ff 70C, 6 nA (design note 34)
 XMNRA1  K H VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.125 l=0.35 ad=0.61625 as=0.61625 pd=4.83 ps=4.83
 XMNRB   KB GI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=52.275 l=0.35 ad=15.16 as=15.16 pd=105.13 ps=105.13
 XMSR    K SLOW KB VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6

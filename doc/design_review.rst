@@ -164,7 +164,7 @@ and its present result.
      - serious
      - a bias whose PBIAS transistor is held saturated and an X stage of matched fingers set H at the loads' level (design notes 16, 17); the gate-line sink narrowed; headroom rows added
      - thd_20k at ss_0C_0v54; the follower's operating point at every corner
-     - THD at ss in the 20 kHz range 0.67 % (was 0.83 %), 0.55 % worst over the crossings; 4 kT/q for every device is not met: rows follower_vds_2k and follower_vds_20k give 2.48 and 1.37 kT/q, listed on signoff/pending after three attempts (design note 19)
+     - THD at ss in the 20 kHz range 0.67 % (was 0.83 %), 0.55 % worst over the crossings; 4 kT/q for every device is not met: rows follower_vds_2k and follower_vds_20k give 2.59 and 1.38 kT/q, listed on signoff/pending after three attempts (design note 19)
    * - F3
      - noise twin (0 V source, linear resistor, CCCS) inside the product cell lub_rc
      - serious
@@ -248,7 +248,118 @@ and its present result.
        0.68 % against 1.14 % at 400 mVpp, a watch item: the dynamic range given there is
        optimistic
 
-3. Changes since the review
+3. Findings on the drawn core and on the plan after it
+=====================================================
+
+The drawn core (G1 to G9) and the plan for the work after it (P1 to P4) were reviewed by
+one reviewer each. Each finding is kept below with the run that covers it and its present
+result, from the runs of the README's results section unless another bench is named.
+P1, P3 and P4 concern the fully differential version and the drawn passives and macro,
+which are later work: their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 24 18 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - present result
+   * - G1
+     - VOUT cannot drive its next stage: 1 pF on VOUT put the 20 kHz centre at ss at
+       13.45 kHz
+     - serious
+     - the datasheet states the unbuffered load the rows assume (100 fF) and gives the
+       centre and Q with 0.1, 0.5, 1 and 2 pF; a buffered output is later work
+     - the recorded load bench (bp with --at cload, `make recorded`, three corners, both
+       ranges); the datasheet's operating conditions and its table "Load on VOUT"
+     - stated, not removed: with 0.5 pF the 20 kHz centre at ss is 14.20 kHz, with 1 pF
+       13.48 kHz, under 14 kHz; Q stays 0.96 to 1.16 up to 2 pF; the 2 kHz range moves
+       under 3 % (`make recorded`, extracted core with {rtc})
+   * - G2
+     - noise_20k held only at 5 nA: 315 µVrms at ff at 4.25 nA
+     - serious
+     - follower tail doubled in the 20 kHz range (design note 34)
+     - rows noise_2k_ibias, noise_20k_ibias (4 and 6 nA, three corners)
+     - met: 240 µVrms worst (ff, 20 kHz range, 4 nA)
+   * - G3
+     - margin, Q and centre rode on IBIAS: 48.6 degrees and Q 1.31 at 4.25 nA, 44.8 degrees
+       at 5.75 nA at crossings
+     - serious
+     - follower tail doubled in the 20 kHz range, RZ shortened, replica a sixteenth there
+       (design note 34); the 2 kHz bank centred (design note 31)
+     - rows fc_*_ibias, q_*_ibias, pm_*_ibias, thd_*_ibias at 4 and 6 nA; zx recorded
+       against its bound (datasheet, "Over the bias range")
+     - met at the three corners: margin 57.2 degrees, Q 0.94 to 1.10; at the crossings at
+       4 and 6 nA, which no row judges, 47.2 and 49.8 degrees (design note 34, watch item)
+   * - G4
+     - Q at two crossings 1.278 and 1.219, neither judged nor listed
+     - serious
+     - rows x_q_2k and x_q_20k in signoff/crossings.toml; the change of G3
+     - x_q_2k, x_q_20k
+     - met: Q 0.94 to 1.16 at the six crossings
+   * - G5
+     - the 2 kHz centre 0.8 % inside its upper limit at ss_0C_0v54_plow
+     - minor
+     - bank units 29.95 um instead of 29.46 (design note 31)
+     - bp at the six crossings (x_bp_fc_2k, x_bp_fc_20k)
+     - met: 1445 to 2496 Hz, 3.2 % and 4.0 % inside; 20 kHz range 15018 to 24532 Hz, 7.3 %
+       and 6.0 % inside
+   * - G6
+     - .ci/run exited 2 with the system's externally managed python3
+     - serious
+     - packages in build/venv, python3-venv from apt where missing (design note 32)
+     - .ci/run in a fresh clone with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME
+     - CI_RESULT
+   * - G7
+     - the record's R8 row said the divider bench was not built
+     - minor
+     - R8 names psrdiv
+     - R8 above
+     - done
+   * - G8
+     - the headroom row's worst device at ff in the 2 kHz range is the diode-connected XMR
+     - minor
+     - design note 19 names the limiting device of each range and the diode-connected ones
+     - design note 19; thd bench's per-device figures
+     - done: XMR (diode) 2.59 kT/q at ff in the 2 kHz range, the sink XMRS (not a diode)
+       1.38 kT/q at ss in the 20 kHz range; both rows stay listed
+   * - G9
+     - supply rejection under 30 dB on 7 of 30 samples at ss in the 20 kHz range
+     - serious
+     - later work: supply rejection of 40 dB won where the ripple enters the X stage
+     - sampled rows at ss (not built yet)
+     - open, later work; the sampled rows at tt (psr_mc_2k, psr_mc_20k) are met
+   * - P1
+     - a pseudo-differential pair of today's halves rejects almost nothing
+     - serious
+     - the differential version is re-planned as fully differential
+     - later work: the differential version
+     - open, later work
+   * - P2
+     - a drawn cell loses {rtc}
+     - serious
+     - tools/rtc_extract.py writes signoff's extraction with every res_xhigh_po length
+       times {rtc}; lub_ccii is signed off on it (`extracted`) in every configuration
+       (design note 33)
+     - `make extracted`; lub_ccii, lubfilter and crossings on build/extracted/lub_ccii_rtc.spice
+     - done for the core's RZ; lub_rc and the macro, later work, use the same script
+   * - P3
+     - the loop and model benches cannot run on the macro alone
+     - serious
+     - leaves listed beside the macro; the loop deck carries the macro's strap capacitance
+     - later work: the drawn passives and the macro
+     - open, later work
+   * - P4
+     - interleaved R1 and R2 strips couple the filter's two resistors unseen
+     - serious
+     - R1 and R2 drawn as separate arrays
+     - later work: the drawn passives
+     - open, later work
+
+4. Changes since the review
 ===========================
 
 These changes were made after the reviews and have not been through an independent
@@ -280,3 +391,10 @@ review yet:
 - Two planted circuit faults were added (design note 29): the Z copy of the X stage's NMOS
   drawn as the replica's one finger (caught by q_20k) and C2's range bank of nine units
   (caught by bp_fc_2k).
+- The rows hold over IBIAS 4 to 6 nA: in the 20 kHz range the follower's tail and the
+  range-scaled lines carry twice their former current, RZ is 32 strips of 6 um, the
+  replica's fixed part is half a finger, and the base capacitors are 4.7 % larger (design
+  note 34); the 2 kHz banks' units are 29.95 um (design note 31).
+- lub_ccii is signed off in every configuration on its extraction with RZ's lengths
+  times {rtc} (tools/rtc_extract.py, design note 33), and the Python packages live in
+  build/venv (design note 32).

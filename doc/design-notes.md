@@ -237,6 +237,19 @@ H with 4 kT/q each, which needs H about 45 mV lower (a denser X-stage NMOS and l
 pair of much higher W/L together. THD there fell from 0.83 to 0.38 % with the new bias and
 X stage; the rows follower_vds_2k and follower_vds_20k stay missed and listed.
 
+Which device limits the row (finding G8; thd bench, extracted core, IBIAS 5 nA, after
+note 34). In the 2 kHz range the least |VDS| is at ff 70 C: the gate-line replica XMR,
+76.6 mV (2.59 kT/q), with the load XM4 at 78.3 mV and XM3 at 91.9 mV beside it. XMR and
+XM3 are diode-connected: their VDS equals their VGS, so 2.6 kT/q costs XMR's copy only
+about 7 % of current (1 - exp(-VDS/UT)) and carries no signal swing; the first device on
+the signal path is XM4, at 2.66 kT/q. At tt and ss the follower tail XMT limits (81 and
+67 mV). In the 20 kHz range the least is at ss 0 C: the gate-line sink XMRS, 32.5 mV
+(1.38 kT/q), a current source on NBIAS, not a diode, in triode because VG sits near its
+floor; the tail XMT follows at 48.9 mV and M1 at 89 mV. At tt and ff the tail limits (63
+and 76 mV), lower than before note 34 because it now carries twice the current in that
+range. Of the follower's devices only XMR (the gate line) and XM3 (the load mirror's
+input) are diode-connected.
+
 ## 20. Loop margin under 50 degrees at the crossings
 
 On the drawn core the 20 kHz range gave 48.2 degrees at ss 0 C, 0.54 V with the passives
@@ -364,10 +377,11 @@ The filter's rows are judged on the extraction of the drawn core, so a planted f
 cell of lub_ccii must change the drawing too: a patch to cells/lub_zmirror.spice alone
 would leave the extraction, and every row, as they were. The fault that draws the Z copy
 of the X stage's NMOS with the replica's one finger edits both the cell and
-layout/core.py's row table and names `make layout` as its build; Q in the 20 kHz range
-then falls to 0.67 to 0.73 against 0.85 at least (`signoff run signoff/lubfilter.toml
---only faults`, 2026-12-24). After reverting such a patch by hand,
-run `make layout` again before any bench.
+layout/core.py's row table and names its build (now `make extracted`, which redraws the
+layout and rewrites its extraction with {rtc}, note 33); Q in the 20 kHz range then fell
+to 0.67 to 0.73 against 0.85 at least (`signoff run signoff/lubfilter.toml --only faults`,
+2026-12-24), and falls to 0.57 to 0.60 on the core of note 34 (bp bench on a patched
+copy). After reverting such a patch by hand, run `make extracted` again before any bench.
 
 ## 30. The model's output 0.4 mV below X at DC
 
@@ -416,18 +430,76 @@ configuration without the key (build/rtc/). And signoff could not size {15.5*rtc
 match against the schematic, which has plain lengths: the netlist now sets `.param rtc=1`
 ahead of the subcircuit, and each corner's rtc, written after the deck, is the one
 ngspice uses. With {rtc} back, the margin in the 20 kHz range at ff 70 C, 0.66 V with the
-passives high went from 53.1 to 55.6 degrees at 5 nA (loop bench, crossings).
+passives high went from 53.1 to 55.6 degrees at 5 nA on the former core (RZ of 15.5 um
+strips; loop bench, crossings). On the present core (note 34), whose RZ is 2.6 times
+shorter, the margin at the worst crossings at 5 nA, on the plain extraction and then on
+the rewritten one, is 58.1 and 58.1 degrees at ss 0 C, 0.54 V with the passives low in the
+2 kHz range, 62.1 and 62.8 there in the 20 kHz range, 55.1 and 55.0 at ff 70 C, 0.66 V
+with the passives high, and 61.1 and 59.9 at ff 70 C, 0.54 V with them low (20 kHz range;
+`signoff sim` of the loop bench on the configuration with and without the `extracted`
+key).
+
+## 34. Margin, Q and noise lost at the ends of the bias range (findings G2, G3, G4)
+
+With IBIAS 4 to 6 nA instead of 5 nA exactly, the 20 kHz range failed at the ends: at
+4 nA the loop margin was 49.3 degrees at ff 70 C, Q 1.35 there and 1.23 at tt, and the
+noise 325 µVrms at ff; at the crossings the margin was 40.6 degrees at ss 0 C, 0.54 V with
+the passives low (4 nA) and 42.4 at ff 70 C, 0.66 V with them high (6 nA), and at 5 nA Q
+was 1.278 and 1.219 at two crossings (loop and bp benches, extracted core). The loop's
+crossing moved about as IBIAS^2.5 (34 to 189 kHz): at low crossings the passive poles
+cost the phase, at high ones the X stage's PMOS path (note 20), while the lead network RZ
+stayed fixed. The X port at 20 kHz, which adds to R2 and lifts Q, rose as 1/IBIAS^2.
+
+Fix, in the 20 kHz range only, where the supply current was 234 nA of 800: the PBIAS
+line's RANGE-switched sinks are eighteen units instead of nine (19 times the 2 kHz
+line), so the follower's tail carries about 200 nA; the tail (W/L 32) and the PBIAS
+transistor (two units) both doubled, so that its density and PBIAS's level did not move;
+the NBIAS line doubled with it and its diode is doubled in that range by two switched
+units, so the gate-line sink keeps its former current. The higher loop gain put the
+crossing above the passive poles at 4 nA, so the lead network was shortened to 32 strips
+of 6 um (about 1.4 MOhm), and the replica's fixed finger is halved (a sixteenth of MN in
+that range) to take the PMOS path's gain down at the highest crossing. The X port fell to
+0.6 of its former value, which raised the 20 kHz centre: the base capacitors grew by 4.7 %
+of their area. Now, at 4, 5 and 6 nA at the three corners, both ranges: margin 57.2 degrees
+at least, Q 0.94 to 1.10, noise 240 µVrms at most (ff, 20 kHz range, 4 nA) and THD 0.44 %
+at most; at the crossings at 5 nA, Q 0.94 to 1.16 and margin 55.0 degrees at least (bp,
+loop, noise and thd benches, extracted core with {rtc}). The supply current at tt and 5 nA
+is 391 nA in the 20 kHz range (limit 800) and unchanged, 66.3 nA, in the 2 kHz range.
+The supply rejection in the 20 kHz range rose from 35.8 / 35.7 / 37.1 dB to 38.0 / 44.0 /
+39.0 dB at tt / ss / ff, and the 2 kHz range's stayed within 0.4 dB (psr bench, rows
+psr_*_stretch).
+
+Three trials on the way, each on the extracted core: doubling only the sinks (the tail at
+W/L 16) put PBIAS 0.04 V above VSS at ss 0 C, 0.54 V, where the sinks fell into triode and
+the supply reached the tail through them (supply rejection 26 dB); the gate-line sink at
+3/16 of the doubled NBIAS pulled VG down at ss 70 C and cost 3 dB of supply rejection; and
+the first cut with the former base capacitors put the 20 kHz centre at ff 70 C, 6 nA at
+25.9 kHz against 26. A lead element that tracks the bias (a native NMOS channel at
+VDS = 0 whose gate line follows a replica of H) was worked out in a parallel trial copy; it
+was not taken, because the change above met every row with the poly RZ, and it would
+bring thick-oxide native devices into the core. At the crossings at 4 and 6 nA, which no
+row judges, the margin still falls to 47.2 degrees at ss 0 C, 0.54 V with the passives
+low in the 2 kHz range (4 nA) and 49.8 degrees at ff 70 C, 0.66 V with them high in the
+20 kHz range (6 nA) (`signoff sim signoff/crossings.toml loop --at ibias=...`, extracted
+core with {rtc}): a watch item for a chip whose reference sits at an end of its range
+and at a crossing together.
 
 ## Open
 
-- The conveyor's X-port impedance at f_nom is 291 to 528 kOhm over the corners (loop bench,
-  extracted core), about 0.15 to 0.25 R, several times the plan's 3.6 %, because the loop
-  gain at f_nom is only 4 to 8. It adds to R2 and is folded into the centring. The loop
-  bench reads it on a second conveyor with Y and Z held, since a current injected at X
-  inside the filter is copied back into P by the Z output.
-- The noise in the 20 kHz range at ff is 291 µVrms against 300, and Q in the 20 kHz range
-  at ff is 1.18 against 1.2: both margins are thin.
+- The conveyor's X-port impedance at f_nom is 186 to 361 kOhm over the corners at 5 nA
+  (loop bench, extracted core), about 0.09 to 0.18 R, because the loop gain at f_nom is
+  only 4 to 10. It adds to R2 and is folded into the centring. Its bound from the
+  conveyor's own capacitance at X, C_X/(0.84 C2) of R, is about 16 % of R in the 20 kHz
+  range (datasheet, "Over the bias range"). The loop bench reads it on a second conveyor
+  with Y and Z held, since a current injected at X inside the filter is copied back into P
+  by the Z output.
+- At the crossings at the ends of the bias range, which no row judges, the margin falls
+  to 47.2 and 49.8 degrees (note 34): a watch item.
+- A load on VOUT adds to C2: with 1 pF the 20 kHz centre at ss is 13.48 kHz, under its
+  14 kHz limit (0.5 pF: 14.20 kHz; datasheet, "Load on VOUT"); a buffered output is later
+  work.
 - The follower's headroom rows (note 19) and the stretch rows for 40 dB supply rejection
-  (35.7 dB at ss in the 20 kHz range) are missed and listed on signoff/pending.
+  are missed and listed on signoff/pending.
 - The model's THD at ss in the 20 kHz range is 0.68 % against the transistors' 1.14 % at
-  400 mVpp (note 27), so the dynamic range it gives there is optimistic.
+  400 mVpp (note 27), so the dynamic range it gives there is optimistic; the model was
+  refitted on the present core by its bench, but that comparison was not rerun.
