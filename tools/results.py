@@ -693,26 +693,27 @@ def recorded_runs_table(config):
 
 
 # the bias range: figures of the bench runs at IBIAS 4, 5 and 6 nA, the 5 nA runs those of
-# the locked rows: (bench, figure, label, unit)
+# the locked rows: (bench, figure, label, unit, log); the supply current is the operating
+# point that the deck prints into ngspice's log
 BIAS_FIGURES = (
-    ("bp", "fc_hz", "centre", "Hz"),
-    ("bp", "q", "Q", ""),
-    ("loop", "pm_deg", "margin", "deg"),
-    ("loop", "zx_kohm", "X port at f_nom", "kΩ"),
-    ("noise", "vn_uvrms", "noise", "µVrms"),
-    ("thd", "thd_pct", "THD 300 mVpp", "%"),
-    ("bp", "idd", "supply current", "nA"),
+    ("bp", "fc_hz", "centre", "Hz", "post.log"),
+    ("bp", "q", "Q", "", "post.log"),
+    ("loop", "pm_deg", "margin", "deg", "post.log"),
+    ("loop", "zx_kohm", "X port at f_nom", "kΩ", "post.log"),
+    ("noise", "vn_uvrms", "noise", "µVrms", "post.log"),
+    ("thd", "thd_pct", "THD 300 mVpp", "%", "post.log"),
+    ("bp", "idd", "supply current", "nA", "run.log"),
 )
 BIAS_VALUES = (("4e-09", "4"), (None, "5"), ("6e-09", "6"))
 
 
-def bias_path(spec, bench, corner, rng, ibias):
-    """post.log of BENCH at one corner and range, at IBIAS (text as signoff names it) or,
-    for None, at the deck's 5 nA."""
+def bias_path(spec, bench, corner, rng, ibias, log="post.log"):
+    """LOG of BENCH at one corner and range, at IBIAS (text as signoff names it) or, for
+    None, at the deck's 5 nA."""
     if ibias is None:
-        return run_path(spec, bench, corner, rng, "post.log")
+        return run_path(spec, bench, corner, rng, log)
     paths = [os.path.join(spec, bench, "%s_ibias_%s_rng_%s" % (corner, ibias, rng_text),
-                          "post.log") for rng_text in ("%d" % rng, "%d.0" % rng)]
+                          log) for rng_text in ("%d" % rng, "%d.0" % rng)]
     return next((path for path in paths if os.path.isfile(path)), paths[0])
 
 
@@ -721,15 +722,16 @@ def bias_table(config):
     _, stamp = values_of(config)
     spec = spec_folder(config)
     header = " | ".join("%s (%s)" % (label, unit) if unit else label
-                        for _, _, label, unit in BIAS_FIGURES)
+                        for _, _, label, unit, _ in BIAS_FIGURES)
     lines = ["| range | corner | IBIAS (nA) | %s |" % header,
              "|---|---|---|" + "---|" * len(BIAS_FIGURES)]
     for rng, range_text in RANGES:
         for corner in corners:
             for ibias, ibias_text in BIAS_VALUES:
                 cells = []
-                for bench, name, _, _ in BIAS_FIGURES:
-                    value = read_figures(bias_path(spec, bench, corner, rng, ibias), [name])[name]
+                for bench, name, _, _, log in BIAS_FIGURES:
+                    value = read_figures(bias_path(spec, bench, corner, rng, ibias, log),
+                                         [name])[name]
                     cells.append(number(value * 1e9 if name == "idd" else value))
                 lines.append("| %s | %s | %s | %s |" % (range_text, CORNER_SHORT.get(corner, corner),
                                                        ibias_text, " | ".join(cells)))
