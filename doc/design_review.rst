@@ -244,9 +244,10 @@ and its present result.
      - P's current with the rails' junctions, R_X against V(P) and X's curvature under load
        fitted from loaded fixtures (design note 27)
      - make sweeps: model against the thd and thd400 benches at each corner and range
-     - within 30 % at tt and ff and at ss in the 2 kHz range; at ss in the 20 kHz range
-       0.68 % against 1.14 % at 400 mVpp, a watch item: the dynamic range given there is
-       optimistic
+     - within 30 % at ff and in the 2 kHz range at tt and ss; at tt in the 20 kHz range up
+       to 39 % above the transistors (safe side); at ss in the 20 kHz range 0.42 % against
+       0.61 % at 400 mVpp (make sweeps of 2026-12-25), a watch item: the dynamic range given
+       there is optimistic
 
 3. Findings on the drawn core and on the plan after it
 =====================================================
@@ -312,7 +313,10 @@ which are later work: their rows say so.
      - serious
      - packages in build/venv, python3-venv from apt where missing (design note 32)
      - .ci/run in a fresh clone with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME
-     - CI_RESULT
+     - met: `.ci/run` in a fresh clone with PATH=/usr/local/bin:/usr/bin:/bin (the system's
+       python3, which its distribution marks externally managed) and an empty HOME exits 0
+       in 13 minutes (2026-12-25): lub_ccii and crossings SIGNOFF PASS, lubfilter SIGNOFF
+       OPEN on listed items
    * - G7
      - the record's R8 row said the divider bench was not built
      - minor

@@ -737,7 +737,8 @@ def bias_table(config):
                                                        ibias_text, " | ".join(cells)))
     source = source_line(config, stamp, "/BENCH/CORNER_ibias_I_rng_R/post.log") + (
         " The 5 nA figures are those of the locked rows; the 4 and 6 nA runs are those of the "
-        "rows *_ibias; the supply current is the band-pass bench's, at rest.")
+        "rows *_ibias; the supply current is the band-pass bench's operating point, inputs at "
+        "rest, from the same runs' run.log.")
     return "\n".join(["", source, ""] + lines + [""]) + "\n"
 
 

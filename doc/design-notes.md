@@ -500,6 +500,6 @@ and at a crossing together.
   work.
 - The follower's headroom rows (note 19) and the stretch rows for 40 dB supply rejection
   are missed and listed on signoff/pending.
-- The model's THD at ss in the 20 kHz range is 0.68 % against the transistors' 1.14 % at
-  400 mVpp (note 27), so the dynamic range it gives there is optimistic; the model was
-  refitted on the present core by its bench, but that comparison was not rerun.
+- The model's THD at ss in the 20 kHz range is 0.42 % against the transistors' 0.61 % at
+  400 mVpp on the present core (0.68 against 1.14 % on the former one, note 27; `make
+  sweeps` of 2026-12-25), so the dynamic range it gives there is optimistic.
