@@ -476,8 +476,14 @@ the supply reached the tail through them (supply rejection 26 dB); the gate-line
 the first cut with the former base capacitors put the 20 kHz centre at ff 70 C, 6 nA at
 25.9 kHz against 26. A lead element that tracks the bias (a native NMOS channel at
 VDS = 0 whose gate line follows a replica of H) was worked out in a parallel trial copy; it
-was not taken, because the change above met every row with the poly RZ, and it would
-bring thick-oxide native devices into the core. At the crossings at 4 and 6 nA, which no
+was not taken: on the extraction it left Q at 4 nA in the 20 kHz range at 1.21 (tt) and
+1.30 (ff), cost about 2 degrees in the 2 kHz range, raised the rate of the false state of
+note 23 in operating-point searches until two lvt clamps were added, and brings
+thick-oxide native devices into the core. A further trial that removed the 20 kHz
+replica altogether (class A there) gained about 5 degrees at every crossing (53.3 at ff
+70 C, 0.66 V, passives high, 6 nA) but widened the sampled supply rejection: its worst of
+100 samples at tt in the 20 kHz range fell from 31.1 to 29.7 dB, since the output NMOS and
+its Z copy then carry all of X's supply current; the replica of a sixteenth was kept. At the crossings at 4 and 6 nA, which no
 row judges, the margin still falls to 47.2 degrees at ss 0 C, 0.54 V with the passives
 low in the 2 kHz range (4 nA) and 49.8 degrees at ff 70 C, 0.66 V with them high in the
 20 kHz range (6 nA) (`signoff sim signoff/crossings.toml loop --at ibias=...`, extracted
