@@ -258,12 +258,13 @@ def read_figures(path, names):
     return figures
 
 
-def run_path(spec, bench, corner, rng, log, sample=None):
-    """BENCH's LOG at one corner and range. `signoff run` names the folder
+def run_path(spec, bench, corner, rng, log, sample=None, ibias=None):
+    """BENCH's LOG at one corner and range, at IBIAS (text as signoff names it, as in
+    CORNER_ibias_4e-09_rng_0) or at the deck's own. `signoff run` names the folder
     CORNER_rng_0, `signoff sim --at rng=0` CORNER_rng_0.0; either is read."""
     paths = []
     for rng_text in ("%d" % rng, "%d.0" % rng):
-        name = "%s_rng_%s" % (corner, rng_text)
+        name = "%s%s_rng_%s" % (corner, "" if ibias is None else "_ibias_%s" % ibias, rng_text)
         if sample is not None:
             name += "_sample_%d" % sample
         paths.append(os.path.join(spec, bench, name, log))
@@ -707,16 +708,6 @@ BIAS_FIGURES = (
 BIAS_VALUES = (("4e-09", "4"), (None, "5"), ("6e-09", "6"))
 
 
-def bias_path(spec, bench, corner, rng, ibias, log="post.log"):
-    """LOG of BENCH at one corner and range, at IBIAS (text as signoff names it) or, for
-    None, at the deck's 5 nA."""
-    if ibias is None:
-        return run_path(spec, bench, corner, rng, log)
-    paths = [os.path.join(spec, bench, "%s_ibias_%s_rng_%s" % (corner, ibias, rng_text),
-                          log) for rng_text in ("%d" % rng, "%d.0" % rng)]
-    return next((path for path in paths if os.path.isfile(path)), paths[0])
-
-
 def bias_table(config):
     corners = list(corners_of(config))
     _, stamp = values_of(config)
@@ -730,7 +721,7 @@ def bias_table(config):
             for ibias, ibias_text in BIAS_VALUES:
                 cells = []
                 for bench, name, _, _, log in BIAS_FIGURES:
-                    value = read_figures(bias_path(spec, bench, corner, rng, ibias, log),
+                    value = read_figures(run_path(spec, bench, corner, rng, log, ibias=ibias),
                                          [name])[name]
                     cells.append(number(value * 1e9 if name == "idd" else value))
                 lines.append("| %s | %s | %s | %s |" % (range_text, CORNER_SHORT.get(corner, corner),
