@@ -250,7 +250,7 @@ and its present result.
        there is optimistic
 
 3. Findings on the drawn core and on the plan after it
-=====================================================
+======================================================
 
 The drawn core (G1 to G9) and the plan for the work after it (P1 to P4) were reviewed by
 one reviewer each. Each finding is kept below with the run that covers it and its present
@@ -335,7 +335,9 @@ which are later work: their rows say so.
      - serious
      - later work: supply rejection of 40 dB won where the ripple enters the X stage
      - sampled rows at ss (not built yet)
-     - open, later work; the sampled rows at tt (psr_mc_2k, psr_mc_20k) are met
+     - open, later work: on the present core some fixed-seed samples at ss in the 20 kHz
+       range still fall below 30 dB (signoff/pending, psr-samples-ss); the sampled rows at
+       tt (psr_mc_2k, psr_mc_20k) are met
    * - P1
      - a pseudo-differential pair of today's halves rejects almost nothing
      - serious
