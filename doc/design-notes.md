@@ -304,7 +304,12 @@ It appears only under ngspice's hsa compatibility mode, which signoff sets, and 
 trial sample it went away with ideal resistors in place of the RZ strips. The 30-sample
 draws of the offset, supply rejection and start-up rows are clean. Not fixed: a bench-side
 guide (a .nodeset or a smaller step during the ramp) is the next step if it appears in a
-row's draw.
+row's draw. It appeared again on the present core in `signoff sim signoff/lubfilter.toml
+startup --corner ss_0C_0v54 --at rng=1` (2026-12-25): sample 13 of that corner's 30
+fixed-seed draws jumped at about 180 us, after the ramp, to V(VOUT) = 14.8 V,
+V(X) = −0.86 V and V(P) = 1.68 V, and tools/measure.py's guards refused the sample. No
+row draws samples at ss yet: a watch item for the sampled rows at ss (signoff/pending,
+psr-samples-ss).
 
 ## 24. Q above 1.2 in the 20 kHz range (finding F10)
 
